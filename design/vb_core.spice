@@ -37,14 +37,19 @@ XR9 n9 G S  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=13.7 ad=0.435 as=0.435 pd=3.58 p
 * M1 AND M2
 * Gate-coupled pair, bulks at VSS: V(NX) = U_T ln(K2/K1) with K2/K1 = 8.
 XM1   N1 N1 VSS VSS vb_core_ladder $ one ladder, diode fed by the mirror
-XM2_0 D2 N1 NX  VSS vb_core_ladder $ eight ladders, drain on the mirror diode
-XM2_1 D2 N1 NX  VSS vb_core_ladder
-XM2_2 D2 N1 NX  VSS vb_core_ladder
-XM2_3 D2 N1 NX  VSS vb_core_ladder
-XM2_4 D2 N1 NX  VSS vb_core_ladder
-XM2_5 D2 N1 NX  VSS vb_core_ladder
-XM2_6 D2 N1 NX  VSS vb_core_ladder
-XM2_7 D2 N1 NX  VSS vb_core_ladder
+XM2_0 DC N1 NX  VSS vb_core_ladder $ eight ladders
+XM2_1 DC N1 NX  VSS vb_core_ladder
+XM2_2 DC N1 NX  VSS vb_core_ladder
+XM2_3 DC N1 NX  VSS vb_core_ladder
+XM2_4 DC N1 NX  VSS vb_core_ladder
+XM2_5 DC N1 NX  VSS vb_core_ladder
+XM2_6 DC N1 NX  VSS vb_core_ladder
+XM2_7 DC N1 NX  VSS vb_core_ladder
+
+* M2 CASCODE
+* Without it the M2 ladder sees the whole swing of PG with the supply, and its
+* output conductance moved the core current by 2.2 %/V.
+XC2 D2 NG DC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as the ladders, gate on NG
 
 * MR AND MR'
 XMR  NX NG VSS VSS vb_core_resistor $ triode, V_DS = V(NX)
