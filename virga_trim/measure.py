@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.integrate import trapezoid
 
 REFERENCE_TEMPERATURE = 27.0
 
@@ -36,7 +37,7 @@ def window_average(time, values, start, end):
 
     inside = (time > start) & (time < end)
     points = np.concatenate(([start], time[inside], [end]))
-    return float(np.trapezoid(np.interp(points, time, values), points) / (end - start))
+    return float(trapezoid(np.interp(points, time, values), points) / (end - start))
 
 
 def spread_pct(temperatures, currents, reference=REFERENCE_TEMPERATURE):

@@ -1,0 +1,151 @@
+Design review findings
+======================
+
+The plan of virga_bias was reviewed before any circuit was drawn. Reviewers who
+had no part in the plan worked concrete cases through it (headroom, range,
+stability and start-up at the worst corner, with real loads) and reported only
+faults that they could show. The table keeps each finding, what we changed and
+the run that now covers it. Severity S is a finding that fails a row of the
+specification as planned; M is a finding that costs margin or hides a fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 5 30 25
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A bit built as one kit device with mult = 2^k carries one unit, since the
+       nfet_01v8 wrapper uses mult only in its mismatch term. Code 13 would give
+       35 units (77.8 nA) and the code 15 to 16 step would be negative.
+     - S
+     - Every unit sink is its own device pair, typed out by
+       design/gen_output_mirror.py. No device in the macro carries m or mult.
+     - trimdac rows and its per-bit weights bit0_units to bit4_units;
+       output_a_typical, output_b_typical
+   * - R2
+     - The nfet_01v8 bins end at L = 20.2 um, and ratios made by width cross bin
+       edges, which moves kt1 and vth0 between matched devices.
+     - S
+     - Every device sits inside one bin and away from its edges. Long devices
+       are series chains (MR, MR', pull-up, PC diode). Ratios are whole ladders
+       in parallel, because nf fingers gave a ratio of 8.4 at tt, 8.7 at ss and
+       8.1 at ff for a nominal 8.
+     - every bench at tt, ss and ff; drift
+   * - R3
+     - With bulks at VSS the gate-coupled M1/M2 pair sets V_DS of MR to
+       U_T ln(K2/K1), not eta U_T ln(K2/K1). Sized by the plain equation the
+       core runs low.
+     - S
+     - The hand evaluation uses U_T for M1/M2, eta U_T for M6/M7 and carries the
+       residual of MR' (doc/core_current.rst).
+     - dc; output_a_typical, output_b_typical
+   * - R4
+     - Breaking the loop at PG by a voltage measures the diode's own local loop
+       (about 450), so loop_gain fails whatever the core does.
+     - S
+     - The loop bench breaks between the M2 branch drain D2 and the mirror diode
+       PG and reads the return ratio as a ratio of currents.
+     - loop (loop_gain at every corner); tests/test_loop_known.py
+   * - R5
+     - OpenVAF has no bus ports or arrays, so a TRIM[4:0] port does not
+       compile.
+     - S
+     - The model takes five scalar inputs TRIM0 to TRIM4.
+     - model_agreement (pending, model not built yet)
+   * - R6
+     - Trim figures taken from the procedure's own readings cancel a scale error
+       of the instrument. A kit res_high_po as sense resistor moves by +13.8 % at
+       ss and -14.8 % at ff while both rows still read about 0 %.
+     - S
+     - The tester's sense resistor is ideal (tester hardware). trim_a and trim_b
+       hold the pin currents that ngspice measures through 0 V sources with the
+       chosen code and the next stages back in place.
+     - trim; pytest cases with the instrument scaled by 0.9 and 1.1
+   * - R7
+     - A sense device too weak leaves the kick on, the core overruns, and a
+       start-up time measured against the output's own final value still passes.
+     - S
+     - startup_settled_low and startup_settled_high bound the value 1 ms after
+       the ramp. The time ends when both outputs stay within 5 %. dc reads 2 ms
+       after a supply ramp. The planted start-up fault is a pull-up that only
+       leaks, so the kick fires late.
+     - startup rows; dc rows; the start-up [[fault]]
+   * - R8
+     - At ss the supply is exactly 1.62 V, and through 10 Ohm the macro sees
+       slightly less, so a trigger on VDD reaching 1.62 V never fires.
+     - S
+     - Start-up time counts from t_ramp x 1.62/vdd, taken from the ramp itself.
+     - startup_fast, startup_slow at ss
+   * - R9
+     - Reading the trim current with the next stage still on the pin leaves the
+       sense resistor at about zero current.
+     - S
+     - The tester reaches the pin in place of the next stage for every read.
+     - trim, drift
+   * - R10
+     - The loop gain is T = (1 + X rho)/(1 + X), with positive feedback through
+       MR'. At the first sizing of the plan it reached 1.01 (no stable point).
+     - S
+     - We sized K2/K1 = K6/K7 = 8 and let MR' run well above threshold, which
+       puts T near 0.65 at every corner (scratch runs, schematic).
+     - loop_gain at every corner
+   * - R11
+     - With 32 fixed units the range rows need the code-13 output between 96.4
+       and 105.5 nA, so a typical of 95.5 nA passes output_a_typical and fails
+       trim_reach_up.
+     - S
+     - 29 fixed units of 2.381 nA, code 13 at 42 units, trim code
+       round(4500 nA / I_16 - 29). Any typical from 94.5 to 105 nA keeps the
+       range rows.
+     - trimdac rows; output_a_typical, output_b_typical
+
+Minor findings adopted
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 30 25
+
+   * - Finding
+     - What we did
+     - Covered by
+   * - ute depends on the width bin (-1.31 under 1 um, -2.03 from 1 to 3 um).
+     - MR and MR' use W = 1.5 um, inside the 1 to 3 um bin.
+     - drift
+   * - trim_reach_down is set by the higher output at code 0.
+     - The trimdac bench takes the higher of the two outputs.
+     - trim_reach_down
+   * - A bit fault of 7 units makes a zero step that trim_monotonic passes, and a
+       model fitted per bit would follow it.
+     - The planned bit fault has 6 units, and the model keeps ideal binary
+       weights.
+     - bit-weight figures of trimdac; the bit fault is pending with the model
+   * - Quiescent current must exclude the next stages.
+     - The iq bench feeds the next stages from a separate source.
+     - quiescent
+   * - A bit switching dumps charge onto NC and glitches both outputs.
+     - Reads after a code change wait at least 50 us. Up to 30 us of settling
+       was seen for a 0 to 31 change at ss (fixture run, schematic).
+     - trim, trimdac
+   * - Off cascodes and the kick leak into the core at 70 C.
+     - Both stay long (trim switch L = 3 um, kick L = 1.5 um), and every off
+       bit line sits within 12 nV of VSS at ff, 70 C (fixture run, schematic).
+     - trimdac at code 0; drift
+   * - The highest core node can approach 1.3 V at ss.
+     - The highest core node is NG, at about 0.82 V at every corner (scratch runs,
+       schematic), well under what the mirror can reach at 1.62 V.
+     - line, startup at ss
+   * - Two stacked diodes for PC need about 1.9 V at ss and 0 C.
+     - PC comes from one weak pfet diode, drawn as four long devices in series.
+     - every bench at ss
+   * - The NC line adds start-up time at ss.
+     - The cascode gates are short (L = 1.5 um), the kick also pulls PC, and the
+       sense device watches NR, the slowest core node.
+     - startup rows
+   * - Both reads of a trim sample must share one mismatch draw.
+     - The trim bench keeps one ngspice process for the whole sample.
+     - trim

@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each failure met while building the macro, with its cause and the fix. All runs
+are schematic.
+
+Kick on PG alone never started the core
+---------------------------------------
+
+The first start-up block pulled only PG down. In the zero state the NC diode
+carries no current, so the PC sink is off and the weak pfet diode lifts PC to
+VDD. Every pfet cascode was then off, PG went to 0 V and no branch received
+current. We added a second kick device on PC with the same gate. Without it the
+macro stays at zero at tt, ss and ff (2 ms scratch runs).
+
+Slow start-up tail after the kick
+---------------------------------
+
+With ladder units of W = 20 um and L = 1.5 um, N1 and NR carried about 10 pF of
+gate, and the sense device on IIN released the kick before NR had risen. The
+output then crept to its final value with a time constant of about 30 us, set by
+the core pole divided by 1 - T, and took up to 135 us at ss (10 us ramp). We
+shrank the ladder unit to W = 4 um, L = 0.75 um and MR, MR' to W = 1.5 um, and
+moved the sense device to NR as a weak device (W = 2 um, L = 14 um), so the kick
+holds until the slowest core node is close to its final value. Settling is now
+about 75 us at every corner.
+
+Ratio by fingers moved with corner
+----------------------------------
+
+An nf = 8 device against an nf = 1 device of the same finger width gave a
+current ratio of 8.40 at tt, 8.70 at ss and 8.12 at ff. A ratio that moves with
+corner shifts V_DS of MR by up to 4 % of U_T ln 8. Every ratio in the core is
+now whole ladders in parallel, which is exact at every corner.
+
+Line sensitivity of 2.2 %/V
+---------------------------
+
+The first core gave 2.18 %/V at tt and 2.40 %/V at ss against the limit of
+2 %/V. Holding the output pins at a fixed voltage changed little, and so did
+longer pfet mirror devices. Cascoding the M2 ladder in a scratch copy dropped it
+to 0.8 %/V. The M2 ladder drain sat on PG, which moves with the supply, and the
+output conductance of the short ladder devices changed the M2 current against
+M1. We added the cascode XC2 with its gate on NG.
+
+DC operating point at ss finds a low-current state
+--------------------------------------------------
+
+At ss, 0 C and 1.62 V a .op with the usual nodesets converged to a state with
+about 1 nA in every branch and the kick off. A transient started from that
+point and perturbed by 1 nA either way went to the normal state, so it is the
+unstable middle point of the self-biased loop. Every figure of the project
+comes from a settled transient, never from a .op.
