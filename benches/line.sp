@@ -3,10 +3,10 @@ virga_bias line sensitivity from 1.62 to 1.98 V
 .include benches/next_stage.inc
 
 * SUPPLY STEPS
-* 1.8 V first, then 1.62 V and 1.98 V, with 50 us edges and 400 us to settle
-* at each level. The corner's own supply is not used here.
+* Start-up at the corner's own supply, then 1.8 V, 1.62 V and 1.98 V, with
+* 50 us edges and 400 us to settle at each level.
 vss VSS 0 0
-vsup VDDS 0 pwl(0 0 10u 1.8 600u 1.8 650u 1.62 1050u 1.62 1100u 1.98 1500u 1.98)
+vsup VDDS 0 pwl(0 0 10u {vdd} 300u {vdd} 350u 1.8 750u 1.8 800u 1.62 1200u 1.62 1250u 1.98 1650u 1.98)
 rsup VDDS VDD 10
 
 * TRIM CODE 13
@@ -35,15 +35,15 @@ XLB LB VDD VSS next_stage
 .control
 set num_threads=1
 save i(vma) i(vmb)
-tran 1u 1.5m
+tran 1u 1.65m
 
 * READ THE LAST 100 US OF EACH LEVEL
-meas tran ia_nominal avg i(vma) from=500u to=600u
-meas tran ib_nominal avg i(vmb) from=500u to=600u
-meas tran ia_low avg i(vma) from=950u to=1050u
-meas tran ib_low avg i(vmb) from=950u to=1050u
-meas tran ia_high avg i(vma) from=1400u to=1500u
-meas tran ib_high avg i(vmb) from=1400u to=1500u
+meas tran ia_nominal avg i(vma) from=650u to=750u
+meas tran ib_nominal avg i(vmb) from=650u to=750u
+meas tran ia_low avg i(vma) from=1100u to=1200u
+meas tran ib_low avg i(vmb) from=1100u to=1200u
+meas tran ia_high avg i(vma) from=1550u to=1650u
+meas tran ib_high avg i(vmb) from=1550u to=1650u
 
 * SPREAD PER VOLT
 compose line_a values $&ia_low $&ia_nominal $&ia_high

@@ -71,8 +71,11 @@ specification as planned; M is a finding that costs margin or hides a fault.
      - S
      - startup_settled_low and startup_settled_high bound the value 1 ms after
        the ramp. The time ends when both outputs stay within 5 %. dc reads 2 ms
-       after a supply ramp. The planted start-up fault is a pull-up that only
-       leaks, so the kick fires late.
+       after a supply ramp. The planted start-up fault wires the pull-up gates
+       to PC, so the pull-up only leaks while the core is off and the kick fires
+       0.5 to 2 ms late. Such a core is still running 2 ms after the ramp at
+       every corner (scratch runs), so output_a_corners on dc cannot see it, and
+       the fault is aimed at startup_fast.
      - startup rows; dc rows; the start-up [[fault]]
    * - R8
      - At ss the supply is exactly 1.62 V, and through 10 Ohm the macro sees

@@ -51,3 +51,20 @@ about 1 nA in every branch and the kick off. A transient started from that
 point and perturbed by 1 nA either way went to the normal state, so it is the
 unstable middle point of the self-biased loop. Every figure of the project
 comes from a settled transient, never from a .op.
+
+Ammeter current rang with the trapezoidal rule
+----------------------------------------------
+
+With ngspice's default integration, the current through the 0 V ammeter on a
+pin alternated from point to point on the pin capacitance, and a reading at one
+time point was 88.6 nA at ss against 93.95 nA settled. After a code change or a
+tester move in the middle of a run the error reached 50 nA. Every bench now
+integrates with Gear and averages over a window.
+
+Slow simulation of the 1 ms ramp at ff
+--------------------------------------
+
+The M2 cascode made Newton crawl below about 0.6 V of supply, and the start-up
+bench took four minutes at ff. With vntol = 10 uV in that deck it takes about
+70 s. Every node that sets the current sits above 50 mV, where reltol already
+allows more than 10 uV.
