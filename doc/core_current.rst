@@ -58,7 +58,7 @@ Hand evaluation against simulation
      - 68.9 mV
    * - eta U_T ln 8
      - 77.4 mV
-     - 85.4 mV (V(NG) - V(NR))
+     - 85.3 mV (V(NG) - V(NR))
    * - V_ov,R'
      - 0.198 V
      -
@@ -68,13 +68,13 @@ Hand evaluation against simulation
 
 Solving the three lines together gives I_C = 32.9 nA. The simulated core
 current is 42.6 nA, taken as output A at code 13 times 18/42 from the dc bench
-at tt (99.4 nA, schematic), and the node voltages come from a scratch operating
-point at tt. Most of the gap is V_DS,R. M1 runs at the edge of moderate
+at tt (99.4 nA, schematic). The dc bench also prints the node voltages of the
+table (core_vds_mv, core_shift_mv), 2 ms after the supply ramp. Most of the gap is V_DS,R. M1 runs at the edge of moderate
 inversion at 43 nA, so the pair gives 69 mV rather than 54 mV, and with that
 value the same equations give 46.8 nA.
 
 Note that the residual of MR' carries most of the bracket (0.198 V against
 77 mV for the M6/M7 term). This is deliberate. A larger V_GS,R - V_TH lowers the
-return ratio of the core loop, which reached 1 with MR' near threshold and
-K2/K1 = 8, and it keeps the current free of V_TH because MR and MR' still see the
-same threshold. The loop bench reads a return ratio of 0.67 at tt (schematic).
+return ratio of the core loop, which the plan's first sizing put at 1 with MR'
+near threshold (design review, R10), and the current stays free of V_TH because
+MR and MR' still see the same threshold. The loop bench reads a return ratio of 0.67 at tt (schematic).

@@ -69,6 +69,8 @@ build/venv):
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, then signoff/pending |
 
 `.ci/run` checks the tools, installs the Python packages and calls `make test`.
+On a clean clone it took 6 minutes on 8 cores (28 CPU-minutes, most of them in
+the 90 trim samples), with SIGNOFF OPEN as its verdict.
 
 ## Sign-off
 
