@@ -93,8 +93,9 @@ specification as planned; M is a finding that costs margin or hides a fault.
      - The loop gain is T = (1 + X rho)/(1 + X), with positive feedback through
        MR'. At the first sizing of the plan it reached 1.01 (no stable point).
      - S
-     - We sized K2/K1 = K6/K7 = 8 and let MR' run well above threshold, which
-       puts T near 0.65 at every corner (scratch runs, schematic).
+     - We sized K2/K1 = K6/K7 = 8 and let MR' run well above threshold. The
+       loop bench reads 0.658 to 0.675 over tt, ss and ff (signoff run,
+       schematic).
      - loop_gain at every corner
    * - R11
      - With 32 fixed units the range rows need the code-13 output between 96.4
@@ -131,16 +132,19 @@ Minor findings adopted
      - The iq bench feeds the next stages from a separate source.
      - quiescent
    * - A bit switching dumps charge onto NC and glitches both outputs.
-     - Reads after a code change wait at least 50 us. Up to 30 us of settling
-       was seen for a 0 to 31 change at ss (fixture run, schematic).
+     - Reads after a code change wait at least 50 us. A 0 to 31 change at ss
+       settled within 0.1 % in 30 us in an output-mirror fixture with ideal bias
+       sources (not committed, schematic).
      - trim, trimdac
    * - Off cascodes and the kick leak into the core at 70 C.
-     - Both stay long (trim switch L = 3 um, kick L = 1.5 um), and every off
-       bit line sits within 12 nV of VSS at ff, 70 C (fixture run, schematic).
+     - Both stay long (trim switch L = 3 um, kick L = 1.5 um). Every off bit
+       line sat within 12 nV of VSS at ff, 70 C in the same fixture, and the
+       bit weights of trimdac at ff read 0.997 to 15.95 units (schematic).
      - trimdac at code 0; drift
    * - The highest core node can approach 1.3 V at ss.
-     - The highest core node is NG, at about 0.82 V at every corner (scratch runs,
-       schematic), well under what the mirror can reach at 1.62 V.
+     - The highest core node is NG, at 0.818 V at tt (dc bench, core_nr_mv plus
+       core_shift_mv, schematic), well under what the mirror can reach at
+       1.62 V. The line and start-up benches pass at ss.
      - line, startup at ss
    * - Two stacked diodes for PC need about 1.9 V at ss and 0 C.
      - PC comes from one weak pfet diode, drawn as four long devices in series.
