@@ -139,7 +139,8 @@ Minor findings adopted
    * - Off cascodes and the kick leak into the core at 70 C.
      - Both stay long (trim switch L = 3 um, kick L = 1.5 um). Every off bit
        line sat within 12 nV of VSS at ff, 70 C in the same fixture, and the
-       bit weights of trimdac at ff read 0.997 to 15.95 units (schematic).
+       bit weights of the trimdac bench at ff read 0.997 to 15.95 units
+       (signoff sim at ff, schematic).
      - trimdac at code 0; drift
    * - The highest core node can approach 1.3 V at ss.
      - The highest core node is NG, at 0.818 V at tt (dc bench, core_nr_mv plus

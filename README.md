@@ -116,7 +116,8 @@ wait at least 50 us, because a bit switching dumps charge onto the cascode line.
   constant near 20 us, trimdac bench at tt, schematic). The production trim waits
   50 us, which is enough for its 4 % window.
 - The trim range and step are specified at typical only. At ss the range up is
-  33.2 % and at ff the largest step is 2.58 % (trimdac bench, schematic).
+  33.2 % and at ff the largest step is 2.58 % (trimdac bench, signoff sim at ss
+  and ff, schematic).
 
 ## Layout of the repository
 
