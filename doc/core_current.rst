@@ -36,10 +36,12 @@ Sized devices
        W = 1.5 um, L = 13.7 um, W_eff/L_eff = 1.456/136.8
    * - eta of a ladder
      - 1.44
-     - subthreshold slope of one ladder at 0.3 to 0.4 V (tt, 27 C)
+     - subthreshold slope of one ladder at 0.3 to 0.4 V (scratch DC sweep,
+       tt, 27 C, schematic)
    * - n of MR'
      - 1.3
-     - slope of sqrt(I) of MR' from 0.9 to 1.0 V (tt, 27 C)
+     - slope of sqrt(I) of MR' from 0.9 to 1.0 V (scratch DC sweep, tt,
+       27 C, schematic)
    * - U_T
      - 25.85 mV
      - 27 C

@@ -74,7 +74,7 @@ specification as planned; M is a finding that costs margin or hides a fault.
        after a supply ramp. The planted start-up fault wires the pull-up gates
        to PC, so the pull-up only leaks while the core is off and the kick fires
        0.5 to 2 ms late. Such a core is still running 2 ms after the ramp at
-       every corner (scratch runs), so output_a_corners on dc cannot see it, and
+       every corner (scratch runs, schematic), so output_a_corners on dc cannot see it, and
        the fault is aimed at startup_fast.
      - startup rows; dc rows; the start-up [[fault]]
    * - R8

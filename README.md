@@ -3,7 +3,7 @@
 virga_bias is a trimmed 100 nA current-reference hard macro for the always-on
 domain of an SoC on SKY130 (sky130A, nfet_01v8 and pfet_01v8 only). It sinks two
 100 nA currents for wake-up comparators, retention regulators and clock
-monitors, and draws about 300 nA itself. The current is set by a
+monitors, and draws 298.6 nA itself at tt (iq bench, schematic). The current is set by a
 threshold-cancelling MOS resistor: MR runs in triode, a replica MR' carries
 V_TH into the gate of MR, and two subthreshold ladder pairs set V_DS and the
 gate overdrive of MR, so V_TH drops out of the current. A 5-bit binary-weighted
