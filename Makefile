@@ -22,22 +22,83 @@ netlists:
 
 # WHOLE MACRO AT TYPICAL
 # Nominal runs without mismatch, so the trim rows of 30 samples stay out of the
-# table and show only as the figures of their bench.
+# table and show only as the figures of their bench. One signoff sim call runs
+# the benches in parallel.
+TYPICAL := build/signoff/virga_bias.typical
+
 typical: setup
 	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical.$$bench.log 2>&1 \
-	    || { cat build/typical.$$bench.log; exit 1; }; \
-	  head -n 1 build/typical.$$bench.log; \
-	done
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(TYPICAL) > build/typical.log 2>&1 \
+	  || { cat build/typical.log; exit 1; }
+	@grep -E '^[a-z]+ tt: ' build/typical.log
 	@echo
-	@head -n 2 build/signoff/virga_bias.sim.dc/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/virga_bias.sim.$$bench/spec/table.md; done
+	@cat $(TYPICAL)/spec/table.md
 
 # TESTS AND SIGN-OFF
-test: setup
+test: setup layout
 	python3 -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# MISMATCH BEYOND CI
+# CI draws signoff's default seeds (samples 1 to 30). This run takes another
+# fixed draw, so its samples are held out from the ones that CI sees.
+MISMATCH             := build/mismatch
+MISMATCH_CONFIG      := signoff/mismatch/virga_bias_mismatch.toml
+MISMATCH_SEED        := 5
+MISMATCH_JOBS        ?= $(shell nproc)
+TRIM_SAMPLES         ?= 200
+STARTUP_SAMPLES      ?= 30
+MISMATCH_TRIM_ROWS   := trim_a,trim_b
+MISMATCH_STARTUP_ROWS := startup_fast_mismatch,startup_slow_mismatch,startup_settled_low_mismatch,startup_settled_high_mismatch,startup_branch_mismatch
+
+.PHONY: mismatch mismatch-trim mismatch-startup mismatch-summary
+
+# Each half runs even when the other fails, and the summary runs last, so a
+# failed sample is recorded rather than stopping the run.
+mismatch: setup
+	@status=0; \
+	$(MAKE) --no-print-directory mismatch-trim || status=1; \
+	$(MAKE) --no-print-directory mismatch-startup || status=1; \
+	$(MAKE) --no-print-directory mismatch-summary || status=1; \
+	exit $$status
+
+mismatch-trim: setup
+	@mkdir -p $(MISMATCH)
+	@signoff sim $(MISMATCH_CONFIG) trim --corner tt,ss,ff --samples $(TRIM_SAMPLES) --seed $(MISMATCH_SEED) \
+	  -j $(MISMATCH_JOBS) --out $(MISMATCH)/trim > $(MISMATCH)/trim.log 2>&1; \
+	status=$$?; cat $(MISMATCH)/trim.log; exit $$status
+
+mismatch-startup: setup
+	@mkdir -p $(MISMATCH)
+	@signoff sim $(MISMATCH_CONFIG) startup --corner ss,ff --samples $(STARTUP_SAMPLES) --seed $(MISMATCH_SEED) \
+	  -j $(MISMATCH_JOBS) --out $(MISMATCH)/startup > $(MISMATCH)/startup.log 2>&1; \
+	status=$$?; cat $(MISMATCH)/startup.log; exit $$status
+
+mismatch-summary: setup
+	@python3 benches/mismatch_summary.py $(MISMATCH_CONFIG) \
+	  --run $(MISMATCH)/trim $(TRIM_SAMPLES) $(MISMATCH_TRIM_ROWS) \
+	  --run $(MISMATCH)/startup $(STARTUP_SAMPLES) $(MISMATCH_STARTUP_ROWS) \
+	  > $(MISMATCH)/summary.txt 2>&1; \
+	status=$$?; echo; cat $(MISMATCH)/summary.txt; exit $$status
+
+# CORE LAYOUT
+# Magic exits with 0 even when the script stops on an error, so the target
+# reads its log and looks for the GDS, which the script writes last.
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	@mkdir -p build
+	@PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vb_core.tcl \
+	  < /dev/null > build/layout.log 2>&1; \
+	if grep -q 'Error' build/layout.log || [ ! -f build/layout/vb_core.gds ]; then \
+	  cat build/layout.log; echo "layout/vb_core.tcl failed"; exit 1; fi
+
+layout-png: layout
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/layout/vb_core.gds doc/vb_core_layout.png

@@ -68,3 +68,36 @@ The M2 cascode made Newton crawl below about 0.6 V of supply, and the start-up
 bench took four minutes at ff. With vntol = 10 uV in that deck it takes about
 70 s. Every node that sets the current sits above 50 mV, where reltol already
 allows more than 10 uV.
+
+First drawn core failed Magic's rules
+-------------------------------------
+
+The first run of Magic's full DRC rules on the drawn core (scratch run, before
+any signoff run) found 733 errors. Most came from via1: the generator's contact
+metal and our metal1 wires are 0.23 um wide against a 0.26 um via1, and Magic
+wants metal 0.03 um past the via along two whole opposite edges. Each via1 now
+has its own metal1 pad, wires run 0.16 um past a via centre and the metal2
+tracks are 0.32 um wide. The metal3 columns ended in a bare via2, so via2 got a
+0.34 um metal3 pad. The kit's guard ring procedure with vias over the full
+length of all four sides put the mcon strips of two sides too close at every
+corner, so the top and bottom sides now carry vias over 90 % of their length.
+The core then had no violation in either deck (signoff run).
+
+Port label on a device cell's metal
+-----------------------------------
+
+The D2 label was first placed on the drain contact of XC2, whose metal belongs
+to the generator's cell. Magic moved the label to space in the top cell, where
+it names no net. We drew a metal1 strip over that contact in the top cell and
+put the label on it.
+
+Turned row 3 too far from the substrate ring
+--------------------------------------------
+
+The first signoff run of signoff/vb_core.toml with row 3 turned failed drc
+with 22 errors of LU.2 in Magic's rules (N-diff more than 15 um from a P-tap),
+one at the bottom end of each row 3 device. The devices are 14.3 um tall, and
+their bottom ends lay 16.0 um from the top side of the guard ring and 17.6 um
+from its bottom side. We added a p+ tap strip under row 3, tied to VSS through
+the metal1 spines of the row 3 dummies, and the next signoff run passed drc in
+both decks.
