@@ -78,9 +78,9 @@ mismatch-startup: setup
 	status=$$?; cat $(MISMATCH)/startup.log; exit $$status
 
 mismatch-summary: setup
-	@python3 benches/mismatch_summary.py $(MISMATCH_CONFIG) \
-	  --run $(MISMATCH)/trim $(TRIM_SAMPLES) $(MISMATCH_TRIM_ROWS) \
-	  --run $(MISMATCH)/startup $(STARTUP_SAMPLES) $(MISMATCH_STARTUP_ROWS) \
+	@python3 benches/mismatch_summary.py \
+	  --run $(MISMATCH)/trim $(TRIM_SAMPLES) $(MISMATCH_TRIM_ROWS) tt,ss,ff \
+	  --run $(MISMATCH)/startup $(STARTUP_SAMPLES) $(MISMATCH_STARTUP_ROWS) ss,ff \
 	  > $(MISMATCH)/summary.txt 2>&1; \
 	status=$$?; echo; cat $(MISMATCH)/summary.txt; exit $$status
 
