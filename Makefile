@@ -102,3 +102,24 @@ layout:
 
 layout-png: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/layout/vb_core.gds doc/vb_core_layout.png
+
+# CROSSINGS
+# Outside CI: the shortest benches once at the crossings of the supply,
+# temperature and passive ranges. The log stays in build/crossings.log.
+CROSSINGS_CONFIG := signoff/crossings/virga_bias_crossings.toml
+CROSSINGS_OUT    := build/signoff/virga_bias_crossings
+CROSSINGS        := ss_high_vdd,ff_low_vdd,tt_0c,tt_70c,ff_rc_high,ss_rc_low
+CROSSINGS_JOBS   ?= 3
+
+.PHONY: crossings
+
+# --corner puts every row at these corners, so the typical-only rows
+# output_a_typical and output_b_typical show as missed and the exit status is 1.
+crossings: setup
+	@mkdir -p build
+	@status=0; \
+	signoff sim $(CROSSINGS_CONFIG) dc line startup loop --corner $(CROSSINGS) --samples 0 \
+	  -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT) > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; \
+	if [ -f $(CROSSINGS_OUT)/spec/table.md ]; then echo; cat $(CROSSINGS_OUT)/spec/table.md; fi; \
+	exit $$status

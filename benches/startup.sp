@@ -40,17 +40,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(vdds) i(vma) i(vmb)
+
+* vb_startup stays schematic, so the start-up branch is read from its own
+* devices. It draws from VDD through the pull-up XU, the clamp XCP and the latch
+* copy XM only, and the sum of their channel currents is saved as branch.
 
 * FAST RAMP
+save v(vdds) i(vma) i(vmb) @m.xdut.xopen.xsu.xu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xopen.xsu.xcp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xopen.xsu.xm.msky130_fd_pr__pfet_01v8[id]
 tran 1u 1.06m
-wrdata startup_fast.txt v(vdds) i(vma) i(vmb)
+let branch = @m.xdut.xopen.xsu.xu.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xopen.xsu.xcp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xopen.xsu.xm.msky130_fd_pr__pfet_01v8[id]
+wrdata startup_fast.txt v(vdds) i(vma) i(vmb) branch
 
 * SLOW RAMP
 alterparam ramp=1m
 reset
-save v(vdds) i(vma) i(vmb)
+save v(vdds) i(vma) i(vmb) @m.xdut.xopen.xsu.xu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xopen.xsu.xcp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xopen.xsu.xm.msky130_fd_pr__pfet_01v8[id]
 tran 1u 2.05m
-wrdata startup_slow.txt v(vdds) i(vma) i(vmb)
+let branch = @m.xdut.xopen.xsu.xu.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xopen.xsu.xcp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xopen.xsu.xm.msky130_fd_pr__pfet_01v8[id]
+wrdata startup_slow.txt v(vdds) i(vma) i(vmb) branch
 .endc
 .end

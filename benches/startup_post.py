@@ -5,8 +5,8 @@ import sys
 from virga_trim.measure import window_average
 from waveform import read_waveforms
 
-COLUMNS = ("v(vdds)", "i(vma)", "i(vmb)")
-RAMPS = (("fast_us", "startup_fast.txt"), ("slow_us", "startup_slow.txt"))
+COLUMNS = ("v(vdds)", "i(vma)", "i(vmb)", "branch")
+RAMPS = (("fast", "startup_fast.txt"), ("slow", "startup_slow.txt"))
 
 SUPPLY_TRIGGER = 1.62      # V, lowest supply of the specification
 BAND = 0.05                # within 5% of the settled value
@@ -40,11 +40,15 @@ def settle_moment(time, current, settled):
     return time[last] + fraction * (time[last + 1] - time[last])
 
 
+def ramp_moments(waveforms):
+    """Moment the ramp passes the trigger, taken from the ramp itself, and the settled moment."""
+    end, vdd = ramp_end(waveforms["time"], waveforms["v(vdds)"])
+    return end * SUPPLY_TRIGGER / vdd, end + SETTLED_DELAY
+
+
 def ramp_figures(waveforms):
     time = waveforms["time"]
-    end, vdd = ramp_end(time, waveforms["v(vdds)"])
-    start = end * SUPPLY_TRIGGER / vdd
-    settled_at = end + SETTLED_DELAY
+    start, settled_at = ramp_moments(waveforms)
 
     settled = []
     moments = []
@@ -64,15 +68,43 @@ def ramp_figures(waveforms):
     return max(0.0, max(moments) - start) * 1e6, settled
 
 
+def peak_current(waveforms):
+    """Highest current on either pin from the moment the ramp passes the trigger."""
+    time = waveforms["time"]
+    start, _ = ramp_moments(waveforms)
+    after = time >= start
+    if not after.any():
+        raise ValueError(f"the record ends at {time[-1]:g} s, before the ramp passes {SUPPLY_TRIGGER} V")
+    return max(waveforms["i(vma)"][after].max(), waveforms["i(vmb)"][after].max())
+
+
+def branch_current(waveforms):
+    """Start-up branch current from VDD, averaged over the settled window."""
+    _, settled_at = ramp_moments(waveforms)
+    return window_average(waveforms["time"], waveforms["branch"],
+                          settled_at - SETTLED_WINDOW / 2, settled_at + SETTLED_WINDOW / 2)
+
+
 def startup_figures(directory):
-    figures = {}
+    times = {}
+    peaks = {}
+    branches = {}
     settled = []
-    for figure, name in RAMPS:
+    for ramp, name in RAMPS:
         waveforms = read_waveforms(os.path.join(directory, name), COLUMNS)
-        figures[figure], values = ramp_figures(waveforms)
+        times[ramp], values = ramp_figures(waveforms)
         settled.extend(values)
+        peaks[ramp] = peak_current(waveforms)
+        branches[ramp] = branch_current(waveforms)
+
+    figures = {f"{ramp}_us": value for ramp, value in times.items()}
     figures["settled_low_na"] = min(settled) * 1e9
     figures["settled_high_na"] = max(settled) * 1e9
+    for ramp, value in peaks.items():
+        figures[f"peak_{ramp}_na"] = value * 1e9
+    for ramp, value in branches.items():
+        figures[f"branch_{ramp}_na"] = value * 1e9
+    figures["branch_na"] = max(branches.values()) * 1e9
     return figures
 
 

@@ -1,29 +1,53 @@
 .subckt vb_startup VDD VSS PG PC NR NG
 
 * PULL-UP
-* Gate on NG, the highest core node, so the pull-up runs at full strength only
-* while the core is off. Once NG is up it carries about 1 nA at tt and 15 nA at
-* ff, 70 C, 1.98 V.
-XU0 u1 NG VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ ten long pfets in series
-XU1 u2 NG u1  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XU2 u3 NG u2  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XU3 u4 NG u3  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XU4 u5 NG u4  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XU5 u6 NG u5  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XU6 u7 NG u6  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XU7 u8 NG u7  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XU8 u9 NG u8  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XU9 S  NG u9  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=14 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* While the kick runs the gate sits two diode drops below VDD, so the current
+* stays near 500 to 600 nA from ss to ff instead of following (VDD - V_TH)
+* squared. Once OFF is at VDD the pull-up only leaks.
+XU S OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=16 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ one device, small gate load on OFF
+XCP c1 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, pfet diode
+XCN c1 c1 OFF VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, nfet diode
 
-* SENSE
-* A weak device on NR, the slowest core node, holds the kick until NR is close
-* to its final value. A strong sense device released the kick early and left a
-* slow tail of about 100 us.
-XS S NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, long
+* KICK NODE
+* Eight diodes share the pull-up current and each kick device copies one of
+* them, so the kick on PG and PC stays near 70 nA at every corner. A kick of
+* microamperes ran every pfet copy fully on and put 9 uA on the pins.
+XN0 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the kick mirror
+XN1 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN3 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN5 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN6 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN7 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * KICK
 * PC must come down with PG, otherwise the cascodes stay off and block the kick.
-XKG PG S VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.5 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ some uA while S is high
-XKC PC S VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.5 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ equal to XKG
+XKG PG S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+XKC PC S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+
+* SENSE
+* Four units in series on NR, the slowest core node, take the pull-up current
+* away from the diodes as NR passes its final value and trim the overshoot. A
+* stronger sense let go below the final value and left a slow tail.
+XS0 S  NR s1  VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as the diodes
+XS1 s1 NR s2  VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 s2 NR s3  VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3 s3 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* RELEASE LATCH
+* OFF is held low by one diode unit while the kick runs and lifted by half a
+* mirror unit. The copy wins once the core current has grown well past the
+* kick, or as soon as the sense has drained S, and then OFF snaps to VDD, which
+* turns the pull-up off and leaves S at VSS.
+XM OFF PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror unit, no cascode
+XD OFF S  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one diode unit
+
+* POWER-ON STATE
+* The pull-up gate couples OFF towards VDD on a fast ramp, and with OFF high and
+* the core off the latch held its off state for more than 1 ms. While the core
+* is off PC is near VDD and NR near VSS, so this device holds OFF at NR. In
+* operation PC - NR is at most 0.22 V (ff) and it only leaks.
+XI OFF PC NR VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 .ends vb_startup

@@ -101,3 +101,77 @@ their bottom ends lay 16.0 um from the top side of the guard ring and 17.6 um
 from its bottom side. We added a p+ tap strip under row 3, tied to VSS through
 the metal1 spines of the row 3 dummies, and the next signoff run passed drc in
 both decks.
+
+Start-up pull-up kept drawing current after start
+--------------------------------------------------
+
+The first start-up block pulled its kick node up through ten long pfets with
+their gates on NG. NG is the highest core node, but it settles near 0.81 V, so
+the chain kept a V_SG of 1.17 V at ff (1.98 V, 70 C) and carried 14.8 nA after
+start, and 1.2 nA at tt (scratch runs with an ammeter in the supply of the
+block, 1 ms after the 10 us ramp, schematic). The iq bench read 338.8 nA at ff
+against 298.6 nA at tt (signoff sim, schematic). The pull-up gate is now a latch
+node OFF that half a mirror unit lifts to VDD once the kick has ended, and with
+OFF at VDD nothing in the block conducts. The branch draws 7.2, 6.4 and 10.2 pA
+at tt, ss and ff (branch_na, startup bench) and iq reads 297.4, 278.6 and
+324.0 nA (signoff sim at tt, ss and ff with --schematic).
+
+Kick of microamperes ran every mirror copy fully on
+---------------------------------------------------
+
+Nothing loaded the old kick node S but the sense device, so the pull-up lifted
+it to VDD and the two 0.75/1.5 um kick devices pulled PG and PC to VSS with
+microamperes. After the 10 us ramp passed 1.62 V the pins peaked at 3635, 882
+and 9326 nA at tt, ss and ff, and stayed above 190 nA until 28 to 33 us (peak
+by startup_post.peak_current on the records of signoff sim at tt, ss and ff,
+schematic). S is now a node of eight diode units and each kick device is one
+more unit, so the kick is an eighth of the pull-up current, 65 to 77 nA at every
+corner while it runs (scratch runs, schematic). The pin peak is 146.9, 147.1 and
+122.3 nA, at most 1.58 times the settled value, and startup_fast is 40.8, 53.3
+and 28.9 us (startup bench, signoff sim at tt, ss and ff with --schematic).
+
+The number of diode units sets the trade between the two figures. In scratch
+runs of the 10 us ramp (schematic, tt, ss and ff) seven units gave 52, 63 and
+31 us with peaks up to 166 nA, eight units 41, 54 and 29 us with peaks up to
+149 nA, and nine units 38, 50 and 55 us with peaks up to 136 nA. We kept eight
+units, since both figures then meet their aims at every corner.
+
+Kick current followed the supply
+--------------------------------
+
+The first bounded kick took its pull-up current from long pfets with their gates
+at VSS, and that current grows with (VDD - V_TH) squared: 180, 320 and 490 nA
+at ss, tt and ff. A kick strong enough for ss put 368 nA on the pins at ff, and
+one that suited ff took 129 us at ss (scratch runs, schematic). The pull-up is
+now one pfet whose gate is held by a pfet diode and an nfet diode in series
+below VDD while the kick runs, so its V_SG is set by two thresholds and not by
+the supply. It carries 519, 609 and 545 nA at ss, tt and ff during the kick
+(scratch runs, schematic).
+
+Release latch stayed off at power-up
+------------------------------------
+
+With the pull-up gate on the latch node OFF, the supply ramp coupled OFF towards
+VDD through the pull-up gate and the clamp diodes. With OFF high and the core
+off the latch rests in its off state, and the macro stayed at zero for the whole
+1 ms at tt, ss and ff (scratch runs, schematic). A 4/8 um nfet capacitor on OFF
+made it start, but OFF still reached 0.44 V at ss, close to cutting off the
+pull-up. We added XI, an nfet from OFF to NR with its gate on PC. While the core
+is off PC follows VDD and MR' holds NR at VSS, so OFF stays low on any ramp. In
+operation PC - NR is at most 0.22 V (ff) and XI only leaks. A first version
+returned OFF to NG, but NG floats while the core is off because M7 sits on the
+unbiased NZ. The clamp current then lifted NG and OFF to 0.53 V at ss and the
+start took 219 us there (scratch run, schematic).
+
+Early release left a slow tail
+------------------------------
+
+A single sense unit on NR, and a sense made of MR' replicas that let go at 80 %
+of the core current, both ended the kick while the output lines were still
+charging. The outputs then crept up with the slow mode of the core loop, and
+startup_fast read 105 to 112 us (single unit) and 85 to 219 us (replica sense)
+at tt, ss and ff (scratch runs, schematic). The sense is now four units in
+series, weak enough to trim the overshoot as NR passes its final value, and the
+latch copy does the release once the core current has grown well past the kick
+or the sense has drained S. Without any sense the copy alone releases at every
+corner, at 73 to 88 us with peaks of 245 to 275 nA (scratch runs, schematic).

@@ -11,14 +11,18 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import startup_post  # noqa: E402
 
-HEADER = " time v(vdds) i(vma) i(vmb)\n"
+HEADER = " time v(vdds) i(vma) i(vmb) branch\n"
 STEP = 0.1e-6
 
 
-def write_record(path, ramp, vdd, output_a, output_b):
+def leak(value):
+    return lambda time: np.full_like(time, value)
+
+
+def write_record(path, ramp, vdd, output_a, output_b, branch=leak(5e-12)):
     time = np.arange(0, ramp + 1.05e-3 + STEP / 2, STEP)
     supply = np.minimum(time / ramp, 1.0) * vdd
-    rows = np.column_stack((time, supply, output_a(time), output_b(time)))
+    rows = np.column_stack((time, supply, output_a(time), output_b(time), branch(time)))
     with open(path, "w") as handle:
         handle.write(HEADER)
         np.savetxt(handle, rows, fmt="%.15e")
@@ -32,9 +36,14 @@ def overshoot(final, start, tau, excess):
     return lambda time: np.where(time > start, final * (1 + excess * np.exp(-(time - start) / tau)), 0.0)
 
 
-def write_both(directory, fast_a, fast_b, slow_a, slow_b, vdd=1.8):
-    write_record(directory / "startup_fast.txt", 10e-6, vdd, fast_a, fast_b)
-    write_record(directory / "startup_slow.txt", 1e-3, vdd, slow_a, slow_b)
+def spike(base, at, width, height):
+    return lambda time: base(time) + np.where(abs(time - at) < width / 2, height, 0.0)
+
+
+def write_both(directory, fast_a, fast_b, slow_a, slow_b, vdd=1.8,
+               fast_branch=leak(5e-12), slow_branch=leak(5e-12)):
+    write_record(directory / "startup_fast.txt", 10e-6, vdd, fast_a, fast_b, fast_branch)
+    write_record(directory / "startup_slow.txt", 1e-3, vdd, slow_a, slow_b, slow_branch)
 
 
 # KNOWN ANSWERS
@@ -115,6 +124,116 @@ def test_output_that_keeps_moving_fails(tmp_path):
     assert startup_post.startup_figures(tmp_path)["slow_us"] == startup_post.FAIL_US
 
 
+# PIN PEAK
+
+def test_peak_of_overshoot(tmp_path):
+    # 100 nA with 50 % overshoot decaying from 20 us, sampled every 0.1 us
+    fast = overshoot(100e-9, 20e-6, 10e-6, 0.5)
+    slow = overshoot(100e-9, 1.2e-3, 10e-6, 0.2)
+    write_both(tmp_path, fast, fast, slow, slow)
+    figures = startup_post.startup_figures(tmp_path)
+    assert figures["peak_fast_na"] == pytest.approx(150, rel=0.01)
+    assert figures["peak_slow_na"] == pytest.approx(120, rel=0.01)
+
+
+def test_peak_ignores_spike_before_trigger(tmp_path):
+    # t0 = 9 us on the fast ramp and 900 us on the slow one at 1.8 V
+    step = first_order(100e-9, 20e-6, 10e-6)
+    late = first_order(100e-9, 1.2e-3, 10e-6)
+    write_both(tmp_path, spike(step, 5e-6, 1e-6, 5e-6), step,
+               spike(late, 850e-6, 10e-6, 5e-6), late)
+    figures = startup_post.startup_figures(tmp_path)
+    assert figures["peak_fast_na"] == pytest.approx(100, rel=1e-3)
+    assert figures["peak_slow_na"] == pytest.approx(100, rel=1e-3)
+
+
+def test_peak_counts_spike_after_trigger(tmp_path):
+    step = first_order(100e-9, 20e-6, 10e-6)
+    late = first_order(100e-9, 1.2e-3, 10e-6)
+    write_both(tmp_path, step, spike(step, 9.5e-6, 0.5e-6, 2e-6), late, late)
+    assert startup_post.startup_figures(tmp_path)["peak_fast_na"] == pytest.approx(2000, rel=1e-3)
+
+
+def test_peak_at_low_supply_counts_from_ramp_end(tmp_path):
+    # at 1.62 V the ramp passes the trigger only at its end, 10 us
+    step = first_order(100e-9, 20e-6, 10e-6)
+    late = first_order(100e-9, 1.2e-3, 10e-6)
+    write_both(tmp_path, spike(step, 9.5e-6, 0.5e-6, 2e-6), step, late, late, vdd=1.62)
+    assert startup_post.startup_figures(tmp_path)["peak_fast_na"] == pytest.approx(100, rel=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_higher_pin_sets_peak(tmp_path, swap):
+    high = overshoot(100e-9, 20e-6, 10e-6, 0.8)
+    low = overshoot(100e-9, 20e-6, 10e-6, 0.3)
+    high_late = overshoot(100e-9, 1.2e-3, 10e-6, 0.6)
+    low_late = overshoot(100e-9, 1.2e-3, 10e-6, 0.1)
+    if swap:
+        write_both(tmp_path, low, high, low_late, high_late)
+    else:
+        write_both(tmp_path, high, low, high_late, low_late)
+    figures = startup_post.startup_figures(tmp_path)
+    assert figures["peak_fast_na"] == pytest.approx(180, rel=0.01)
+    assert figures["peak_slow_na"] == pytest.approx(160, rel=0.01)
+
+
+# START-UP BRANCH
+
+def test_branch_read_in_settled_window(tmp_path):
+    # 300 nA during the kick, 3 nA until 0.9 ms after the ramp, then 1.5 nA
+    def branch(ramp):
+        return lambda time: np.where(time < ramp + 50e-6, 300e-9,
+                                     np.where(time < ramp + 0.9e-3, 3e-9, 1.5e-9))
+    step = first_order(100e-9, 20e-6, 10e-6)
+    late = first_order(100e-9, 1.2e-3, 10e-6)
+    write_both(tmp_path, step, step, late, late, fast_branch=branch(10e-6), slow_branch=branch(1e-3))
+    figures = startup_post.startup_figures(tmp_path)
+    assert figures["branch_fast_na"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["branch_slow_na"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["branch_na"] == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_larger_branch_wins(tmp_path, swap):
+    step = first_order(100e-9, 20e-6, 10e-6)
+    late = first_order(100e-9, 1.2e-3, 10e-6)
+    small, large = leak(0.4e-9), leak(15e-9)
+    if swap:
+        write_both(tmp_path, step, step, late, late, fast_branch=large, slow_branch=small)
+    else:
+        write_both(tmp_path, step, step, late, late, fast_branch=small, slow_branch=large)
+    figures = startup_post.startup_figures(tmp_path)
+    assert figures["branch_fast_na"] == pytest.approx(15 if swap else 0.4, rel=1e-6)
+    assert figures["branch_slow_na"] == pytest.approx(0.4 if swap else 15, rel=1e-6)
+    assert figures["branch_na"] == pytest.approx(15, rel=1e-6)
+
+
+def test_missing_branch_column_fails(tmp_path):
+    step = first_order(100e-9, 20e-6, 10e-6)
+    late = first_order(100e-9, 1.2e-3, 10e-6)
+    write_both(tmp_path, step, step, late, late)
+    path = tmp_path / "startup_fast.txt"
+    lines = path.read_text().splitlines()
+    trimmed = [" ".join(line.split()[:4]) for line in lines]
+    path.write_text("\n".join(trimmed) + "\n")
+    with pytest.raises(ValueError):
+        startup_post.startup_figures(tmp_path)
+
+
+def test_garbled_branch_fails(tmp_path):
+    step = first_order(100e-9, 20e-6, 10e-6)
+    late = first_order(100e-9, 1.2e-3, 10e-6)
+    write_both(tmp_path, step, step, late, late)
+    path = tmp_path / "startup_slow.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[20000].split()
+    fields[4] = "nan"
+    lines[20000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        startup_post.startup_figures(tmp_path)
+
+
 # BAD INPUT
 
 def test_missing_record_fails(tmp_path):
@@ -165,7 +284,8 @@ def test_script_prints_figures_and_fails_without_data(tmp_path):
     result = subprocess.run([sys.executable, str(script), str(tmp_path)],
                             capture_output=True, text=True, check=True)
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["fast_us", "slow_us", "settled_low_na", "settled_high_na"]
+    assert names == ["fast_us", "slow_us", "settled_low_na", "settled_high_na", "peak_fast_na",
+                     "peak_slow_na", "branch_fast_na", "branch_slow_na", "branch_na"]
 
     empty = tmp_path / "empty"
     empty.mkdir()
