@@ -12,12 +12,14 @@ XOM   VSS IIN NC CG4 CG3 CG2 CG1 CG0 IOUTA IOUTB vb_output_mirror
 XTS   VDD VSS NC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CG4 CG3 CG2 CG1 CG0 vb_trim_switch
 
 * WIRE LOADS
+* vb_core is drawn, and its extraction carries the wiring inside it. The loads
+* on D2, N1, NR and NG stand for the routes from the core to the other blocks.
 CPG  PG  VSS 20f
-CD2  D2  VSS 10f
+CD2  D2  VSS 5f
 CPC  PC  VSS 20f
-CN1  N1  VSS 30f
-CNR  NR  VSS 30f
-CNG  NG  VSS 30f
+CN1  N1  VSS 10f
+CNR  NR  VSS 10f
+CNG  NG  VSS 10f
 CIIN IIN VSS 100f $ gate line along the unit array
 CNC  NC  VSS 100f $ cascode line along the unit array
 CCG4 CG4 VSS 40f

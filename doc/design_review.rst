@@ -6,7 +6,8 @@ had no part in the plan worked concrete cases through it (headroom, range,
 stability and start-up at the worst corner, with real loads) and reported only
 faults that they could show. The table keeps each finding, what we changed and
 the run that now covers it. Severity S is a finding that fails a row of the
-specification as planned; M is a finding that costs margin or hides a fault.
+specification as planned; M is a finding that costs margin or hides a fault;
+L is a finding that leaves the rows met with less margin than planned.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,7 @@ specification as planned; M is a finding that costs margin or hides a fault.
        edges, which moves kt1 and vth0 between matched devices.
      - S
      - Every device sits inside one bin and away from its edges. Long devices
-       are series chains (MR, MR', pull-up, PC diode). Ratios are whole ladders
+       are series chains (MR, MR', the start-up sense, PC diode). Ratios are whole ladders
        in parallel, because nf fingers gave a ratio of 8.4 at tt, 8.7 at ss and
        8.1 at ff for a nominal 8.
      - every bench at tt, ss and ff; drift
@@ -71,11 +72,12 @@ specification as planned; M is a finding that costs margin or hides a fault.
      - S
      - startup_settled_low and startup_settled_high bound the value 1 ms after
        the ramp. The time ends when both outputs stay within 5 %. dc reads 2 ms
-       after a supply ramp. The planted start-up fault wires the pull-up gates
-       to PC, so the pull-up only leaks while the core is off and the kick fires
-       0.5 to 2 ms late. Such a core is still running 2 ms after the ramp at
-       every corner (scratch runs, schematic), so output_a_corners on dc cannot see it, and
-       the fault is aimed at startup_fast.
+       after a supply ramp. The planted start-up fault wires the pull-up gate to
+       PC instead of the latch node OFF. PC follows VDD while the core is off,
+       so the pull-up only leaks, the kick never fires and the core stays at
+       zero (startup_fast reads 1e6 us at tt, ss and ff, signoff sim on a
+       patched copy, vb_core extracted). The fault entry is aimed at
+       startup_fast.
      - startup rows; dc rows; the start-up [[fault]]
    * - R8
      - At ss the supply is exactly 1.62 V, and through 10 Ohm the macro sees
@@ -137,7 +139,7 @@ Minor findings adopted
        sources (not committed, schematic).
      - trim, trimdac
    * - Off cascodes and the kick leak into the core at 70 C.
-     - Both stay long (trim switch L = 3 um, kick L = 1.5 um). Every off bit
+     - Both stay long (trim switch L = 3 um, kick L = 14 um). Every off bit
        line sat within 12 nV of VSS at ff, 70 C in the same fixture, and the
        bit weights of the trimdac bench at ff read 0.997 to 15.95 units
        (signoff sim at ff, schematic).
@@ -157,3 +159,58 @@ Minor findings adopted
    * - Both reads of a trim sample must share one mismatch draw.
      - The trim bench keeps one ngspice process for the whole sample.
      - trim
+
+Review of the first macro
+-------------------------
+
+A second review read the landed netlists, benches and waveforms of the first
+macro (schematic, every row but the model met). Its findings and what we
+changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 5 30 25
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The start-up pull-up (gates on NG) kept 1.2 nA at tt and 14.8 nA at ff
+       after start, and iq read 338.8 nA at ff against 298.6 nA at tt.
+     - M
+     - The pull-up gate is the latch node OFF, which half a mirror unit lifts
+       to VDD once the core runs. The block then draws 6 to 10 pA at tt, ss
+       and ff.
+     - startup_branch (branch_na of the startup bench, at most 2 nA at every
+       corner)
+   * - F2
+     - The kick devices pulled PG and PC with microamperes, so the pins peaked
+       at 3.6, 0.9 and 9.3 uA at tt, ss and ff on the 10 us ramp and stayed
+       over 190 nA for about 30 us.
+     - M
+     - The kick node is eight diode units and each kick device is one more
+       unit, fed by a pull-up whose gate is clamped two diode drops under VDD,
+       so the kick is 65 to 77 nA at every corner. The pin peak is at most
+       1.58 times the settled value at tt, ss and ff, and startup_fast dropped
+       to 31 to 57 us (signoff sim, vb_core extracted). At the crossing ss at 1.98 V the peak is 2.10 times the
+       settled value, which we accept to keep start-up short at ff and 1.62 V
+       (doc/failures.rst).
+     - startup_peak_fast, startup_peak_slow; doc/crossings.rst
+   * - F3
+     - The corners were closed on the schematic only, with no run at the
+       crossings of the ranges and none of start-up under mismatch.
+     - M
+     - ``make crossings`` (six crossing corners) and ``make mismatch`` (trim
+       with 200 samples a corner, start-up with 30 at ss and ff) on the
+       extracted core, recorded with their failures.
+     - doc/crossings.rst, doc/mismatch.rst
+   * - F4
+     - Output B after trim has a sigma of 0.8 to 1.1 % over 180 held-out seeds
+       (worst 2.72 %), from the A against B mismatch of the weak-inversion
+       units and the 2.38 % step. The row holds with about 3.5 sigma.
+     - L
+     - None now. Larger or longer output units are the lever if a later run
+       takes the margin.
+     - trim_b; doc/mismatch.rst
