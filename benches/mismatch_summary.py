@@ -163,7 +163,8 @@ def main(argv=None):
 
     for folder, samples, _names, _corners in runs:
         print(f"Run {folder}: {samples} samples at each corner")
-    print(f"Netlist: {', '.join(sorted(views)) or 'none'}. Sigma is the sample standard deviation (n - 1).")
+    print(f"Netlist label in values.csv: {', '.join(sorted(views)) or 'none'}")
+    print("Sigma is the sample standard deviation (n - 1).")
     print()
     print(format_table(lines))
 

@@ -71,7 +71,7 @@ def test_other_rows():
 def test_exit_status_and_table(capsys):
     status, out, _ = run_main(capsys, (str(KNOWN), "3", "error,fast,branch", "tt,ss"))
     assert status == 0
-    assert "Netlist: schematic." in out
+    assert "Netlist label in values.csv: schematic\n" in out
     row = next(line for line in out.splitlines() if line.startswith("error") and " ss " in line)
     assert row.split()[4:11] == ["3", "of", "3", "2", "2.179", "0.5", "50001"]
 
