@@ -36,7 +36,7 @@ typical: setup
 
 # TESTS AND SIGN-OFF
 test: setup layout
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n auto tests
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \

@@ -212,5 +212,6 @@ changed:
        units and the 2.38 % step. The row holds with about 3.5 sigma.
      - L
      - None now. Larger or longer output units are the lever if a later run
-       takes the margin.
+       takes the margin. ``make mismatch`` on the extracted core gave a sigma
+       of 1.04 to 1.11 % and a worst of -3.23 % over 600 held-out samples.
      - trim_b; doc/mismatch.rst

@@ -164,35 +164,31 @@ with the part to VSS in brackets):
 Extracted core in the macro
 ---------------------------
 
-A scratch configuration, a copy of signoff/virga_bias.toml with a [[cell]]
-entry that gives vb_core its layout and parasitics = "c", ran the dc, loop and
-startup benches with the extracted core and every other block as schematic.
-The same configuration with --schematic gave the other column (``signoff sim``,
-no mismatch).
+signoff/virga_bias.toml gives vb_core its layout (build/layout/vb_core.gds,
+parasitics "c"), so every bench, the trim and drift commands and every corner
+simulate the extracted core with the other blocks as schematics. The
+estimated wire loads on D2, N1, NR and NG in design/virga_bias.spice now stand
+for the routes between the core and the other blocks only (5 to 10 fF).
+
+The extraction moves the macro very little. The table sets the figures of the
+startup, iq and dc benches from ``signoff sim`` at tt, ss and ff with
+``--schematic`` against the same runs on the extracted core.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure at tt, ss, ff
      - Extracted core
      - Schematic
-   * - ia_na and ib_na at tt
-     - 99.417 nA
-     - 99.419 nA
-   * - core_vds_mv at tt
-     - 68.93 mV
-     - 68.93 mV
-   * - loop gain at tt, ss, ff
-     - 0.6674, 0.6754, 0.6581
-     - 0.6674, 0.6754, 0.6577
-   * - output after start-up at ff (settled_high_na)
-     - 107.96 nA
-     - 108.19 nA
-   * - startup fast_us at tt, ss, ff
-     - 62.7, 55.6, 65.0 us
-     - 64.2, 67.0, 65.3 us
+   * - dc output (nA)
+     - 99.42, 93.23, 107.96
+     - 99.42, 93.23, 108.18
+   * - startup_fast (us)
+     - 43.8, 56.7, 30.8
+     - 40.8, 53.3, 28.9
+   * - quiescent supply current (nA)
+     - 297.4, 278.6, 323.3
+     - 297.4, 278.6, 324.0
 
-The extracted core leaves the operating point and the loop gain where the
-schematic had them. The estimated loads on N1, NR, NG and D2 in
-design/virga_bias.spice were still in place for these runs, on top of the
-extracted wiring.
+The loop gain reads 0.667, 0.675 and 0.658 at tt, ss and ff on the extracted
+core (``signoff run``), as it did on the schematic.

@@ -3,7 +3,8 @@
 virga_bias is a trimmed 100 nA current-reference hard macro for the always-on
 domain of an SoC on SKY130 (sky130A, nfet_01v8 and pfet_01v8 only). It sinks two
 100 nA currents for wake-up comparators, retention regulators and clock
-monitors, and draws 298.6 nA itself at tt (iq bench, schematic). The current is set by a
+monitors, and draws 297.4 nA itself at tt (iq bench in signoff run, vb_core
+extracted). The current is set by a
 threshold-cancelling MOS resistor: MR runs in triode, a replica MR' carries
 V_TH into the gate of MR, and two subthreshold ladder pairs set V_DS and the
 gate overdrive of MR, so V_TH drops out of the current. A 5-bit binary-weighted
@@ -13,9 +14,9 @@ trim on pins corrects the remaining spread.
  VDD ──┬──────────────┬────────────────┬──────────────────────────┐
        │              │                │                          │
    vb_startup     vb_pmirror ──PC── vb_cascode_bias ──NC──┐       │
-   (kick on PG    diode PG on the     (PC and NC from      │       │
-    and PC until  M2 branch, copies   weak diodes)         │       │
-    NR is up)     into every branch                        │       │
+   (70 nA kick    diode PG on the     (PC and NC from      │       │
+    on PG and PC, M2 branch, copies   weak diodes)         │       │
+    latched off)  into every branch                        │       │
        │          │  │  │  │                               ▼       │
        └─PG,PC──► │  │  │  └─────── IIN 42.9 nA ──► vb_output_mirror ──► IOUTA (sink)
                   ▼  ▼  ▼                             18 : 29 + code ──► IOUTB (sink)
@@ -26,37 +27,57 @@ trim on pins corrects the remaining spread.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). "signoff
-run" is `signoff run signoff/virga_bias.toml` as `make test` calls it, over the
-corners tt (27 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V), with 30
-fixed-seed mismatch samples at each corner for the trim rows. The value given is
-the worst over the corners that the row names.
+vb_core (MR, MR', the four ladders, the tail and the M2 cascode) is drawn by
+layout/vb_core.tcl, and every figure below comes from the macro with that core
+as its capacitance extraction and the other five blocks as schematics. signoff
+labels such rows "met on the schematic", because not every block is drawn.
+"signoff run" is `signoff run signoff/virga_bias.toml` in `.ci/run` on a clean
+clone, over tt (27 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V), with 30
+fixed-seed mismatch samples at each corner for the trim rows. The value given
+is the worst over the corners that the row names.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
 | output_a_typical, output_b_typical | 95 to 105 nA | 99.42 nA | tt | signoff run, dc bench |
 | output_a_corners, output_b_corners | 74.1 to 133.3 nA | 93.23 nA | ss | signoff run, dc bench |
-| trim_a | within ±4 % | +1.76 % | tt, sample 4 | signoff run, trim bench, 90 samples |
-| trim_b | within ±4 % | +2.93 % | tt, sample 8 | signoff run, trim bench, 90 samples |
-| trim_reach_down | at least 25 % | 31.33 % | tt | signoff run, trimdac bench |
-| trim_reach_up | at least 35 % | 42.00 % | tt | signoff run, trimdac bench |
-| trim_step | at most 2.5 % | 2.370 % | tt | signoff run, trimdac bench |
-| trim_monotonic | at least 0 % | 2.361 % | tt | signoff run, trimdac bench |
-| drift | at most 15 % | 6.52 % | ss | signoff run, drift bench |
-| drift_stretch (stretch) | at most 8 % | 6.52 % | ss | signoff run, drift bench |
-| line | at most 2 %/V | 0.928 %/V | ss | signoff run, line bench |
-| compliance | at most 1 % | 0.245 % | ss | signoff run, compliance bench |
-| quiescent | at most 1000 nA | 298.6 nA | tt | signoff run, iq bench |
-| startup_fast | at most 200 us | 67.0 us | ss | signoff run, startup bench |
+| trim_a | within ±4 % | -1.99 % | ff, sample 14 | signoff run, trim bench, 90 samples |
+| trim_b | within ±4 % | +2.65 % | ss, sample 4 | signoff run, trim bench, 90 samples |
+| trim_reach_down | at least 25 % | 31.34 % | tt | signoff run, trimdac bench |
+| trim_reach_up | at least 35 % | 41.99 % | tt | signoff run, trimdac bench |
+| trim_step | at most 2.5 % | 2.371 % | tt | signoff run, trimdac bench |
+| trim_monotonic | at least 0 % | 2.360 % | tt | signoff run, trimdac bench |
+| drift | at most 15 % | 6.27 % | ss | signoff run, drift bench |
+| drift_stretch (stretch) | at most 8 % | 6.27 % | ss | signoff run, drift bench |
+| line | at most 2 %/V | 0.905 %/V | ss | signoff run, line bench |
+| compliance | at most 1 % | 0.234 % | ss | signoff run, compliance bench |
+| quiescent | at most 1000 nA | 297.4 nA | tt | signoff run, iq bench |
+| startup_fast | at most 200 us | 56.7 us | ss | signoff run, startup bench |
 | startup_slow | at most 200 us | 0 us | all | signoff run, startup bench |
 | startup_settled_low | at least 74.1 nA | 93.23 nA | ss | signoff run, startup bench |
-| startup_settled_high | at most 133.3 nA | 108.19 nA | ff | signoff run, startup bench |
+| startup_settled_high | at most 133.3 nA | 107.96 nA | ff | signoff run, startup bench |
 | loop_gain | at most 0.8 | 0.675 | ss | signoff run, loop bench |
 | model_agreement | at most 2 % | not built | | pending |
 
+The project adds rows of its own, also met in the same runs:
+
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| startup_branch | at most 2 nA | 0.010 nA | ff | signoff run, startup bench (start-up block current 1 ms after either ramp) |
+| startup_peak_fast | at most 200 nA | 147.6 nA | ss | signoff run, startup bench (pin peak after the 10 us ramp passes 1.62 V) |
+| startup_peak_slow | at most 200 nA | 108.7 nA | ff | signoff run, startup bench (the same on the 1 ms ramp) |
+| core_balance | 0.95 to 1.05 | 0.977 | ss | `signoff run signoff/vb_core.toml`, core bench (vb_core alone, extracted) |
+
+`signoff run signoff/vb_core.toml` also holds the drawn core to zero DRC errors
+in the kit's KLayout deck and in Magic's full rules and to an LVS match (221
+devices), and catches the planted layout fault. The core is 140.5 by 34.1 um
+(doc/layout.rst).
+
 On the 1 ms ramp both outputs are inside 5 % before the ramp reaches 1.62 V, so
-startup_slow reads 0 us at every corner. The trim rows of this first version
-hold with margin: the worst trimmed output is 2.93 % off, against 4 %.
+startup_slow reads 0 us at every corner. Beyond CI, `make crossings` ran the
+dc, line, startup and loop benches at six crossings of the ranges with every
+row met (doc/crossings.rst), and `make mismatch` ran 200 trim samples a corner
+and 30 start-up samples at ss and ff with every sample met, worst trim_b
+-3.23 % (doc/mismatch.rst).
 
 ## Commands
 
@@ -65,12 +86,25 @@ build/venv):
 
 | Command | What it does |
 |---|---|
-| `make` | the whole macro at typical: every bench once at tt without mismatch, then its table of results |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/, then signoff/pending |
+| `make` | the whole macro at typical: every bench at tt without mismatch in one `signoff sim` call, then its table of results |
+| `make test` | builds the core layout, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`.ci/run` checks the tools, installs the Python packages and calls `make test`.
-On a clean clone it took 6 minutes on 8 cores (28 CPU-minutes, most of them in
-the 90 trim samples), with SIGNOFF OPEN as its verdict.
+`.ci/run` checks the tools (ngspice, signoff, magic, netgen, klayout and the
+kit), installs the Python packages and calls `make test`. Its verdicts are
+SIGNOFF PASS for vb_core and SIGNOFF OPEN for virga_bias. On a clean clone it
+took 885 s on 8 cores with pytest on one core (232 s of that). pytest now runs
+on every core (pytest-xdist), which took 106 s on the same machine, so a run
+should take about 13 minutes (estimate). The 90 trim samples take most of the
+signoff run.
+
+Other targets, outside CI:
+
+| Command | What it does |
+|---|---|
+| `make layout` | builds build/layout/vb_core.mag and .gds from layout/vb_core.tcl in Magic |
+| `make layout-png` | renders doc/vb_core_layout.png from the GDS ($PYTHON_EXE with klayout) |
+| `make crossings` | dc, line, startup and loop at the six crossing corners of signoff/crossings/virga_bias_crossings.toml (exits 1, because the typical-only rows are forced onto every corner) |
+| `make mismatch` | trim with 200 samples a corner and start-up with 30 at ss and ff on seed 5 (TRIM_SAMPLES, STARTUP_SAMPLES, MISMATCH_JOBS), then the sample statistics in build/mismatch/summary.txt |
 
 ## Sign-off
 
@@ -78,15 +112,15 @@ the 90 trim samples), with SIGNOFF OPEN as its verdict.
 is not part of this repository. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which holds every unmet row and every part not built
-yet (the Verilog-A model and its bench, the planted bit fault, the drawn core
-and its fault). Until signoff/pending is empty the macro is not signed off.
+yet (the Verilog-A model and its bench, and the planted bit fault). Until
+signoff/pending is empty the macro is not signed off.
 
 ## Core current
 
 The hand evaluation of the core current from the sized devices stands in
 doc/core_current.rst. In short:
 
-| Term | Hand | Simulated, tt (dc bench, schematic) |
+| Term | Hand | Simulated, tt (dc bench in signoff run, vb_core extracted) |
 |---|---|---|
 | V_DS of MR, U_T ln(K2/K1) | 53.8 mV | 68.9 mV |
 | V_GS(MR) - V_GS(MR'), eta U_T ln(K6/K7) | 77.4 mV | 85.3 mV |
@@ -109,23 +143,26 @@ wait at least 50 us, because a bit switching dumps charge onto the cascode line.
 
 ## Notes for integration
 
-- During a 10 us power-up the pins carry a spike of up to 9.3 uA for under 1 us
-  (ff), then an overshoot to 190 to 260 nA that settles within about 70 us
-  (startup bench, schematic). No row covers this, but the next stage sees it.
+- During power-up the kick drives the pins up to 147.6 nA after the 10 us ramp
+  passes 1.62 V (ss) and 108.7 nA on the 1 ms ramp (ff), held under 200 nA by
+  startup_peak_fast and startup_peak_slow (signoff run). At the crossing ss at
+  1.98 V the peak is 196.8 nA, 2.1 times its settled value (make crossings).
+  Once started, the start-up block draws about 10 pA.
 - After a trim code change the outputs move by about 0.1 nA at 50 us (time
-  constant near 20 us, trimdac bench at tt, schematic). The production trim waits
+  constant near 20 us, trimdac bench at tt, schematic before the core was drawn). The production trim waits
   50 us, which is enough for its 4 % window.
 - The trim range and step are specified at typical only. At ss the range up is
-  33.2 % and at ff the largest step is 2.58 % (trimdac bench, signoff sim at ss
-  and ff, schematic).
+  33.2 % and at ff the largest step is 2.57 % (trimdac bench, signoff sim at ss
+  and ff, vb_core extracted).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| design/ | one SPICE subcircuit a block, and virga_bias.spice with the instances and estimated wire loads; vb_output_mirror.spice is generated by gen_output_mirror.py |
+| design/ | one SPICE subcircuit a block, and virga_bias.spice with the instances and the estimated loads of the wires between blocks; vb_output_mirror.spice is generated by gen_output_mirror.py |
+| layout/ | vb_core.tcl, the Magic script that draws the core from the kit's device generators, and plot_layout.py for its PNG |
 | benches/ | ngspice decks and their post scripts |
 | virga_trim/ | the production trim procedure, its instrument interface and the trim and drift benches |
-| signoff/ | the configuration, the locked limits (a copy, never edited) and pending |
+| signoff/ | virga_bias.toml (kind models, the whole macro), vb_core.toml (kind analog, the drawn core), the locked limits (a copy, never edited) and pending; crossings/ and mismatch/ hold the configurations that CI does not run |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | core current, design review table, design failures |
+| doc/ | core current, design review tables, design failures, layout, crossings, mismatch run, the layout PNG |
