@@ -46,6 +46,12 @@ def write_both(directory, fast_a, fast_b, slow_a, slow_b, vdd=1.8,
     write_record(directory / "startup_slow.txt", 1e-3, vdd, slow_a, slow_b, slow_branch)
 
 
+def write_steps(directory):
+    step = first_order(100e-9, 20e-6, 10e-6)
+    late = first_order(100e-9, 1.2e-3, 10e-6)
+    write_both(directory, step, step, late, late)
+
+
 # KNOWN ANSWERS
 
 def test_first_order_step(tmp_path):
@@ -209,9 +215,7 @@ def test_larger_branch_wins(tmp_path, swap):
 
 
 def test_missing_branch_column_fails(tmp_path):
-    step = first_order(100e-9, 20e-6, 10e-6)
-    late = first_order(100e-9, 1.2e-3, 10e-6)
-    write_both(tmp_path, step, step, late, late)
+    write_steps(tmp_path)
     path = tmp_path / "startup_fast.txt"
     lines = path.read_text().splitlines()
     trimmed = [" ".join(line.split()[:4]) for line in lines]
@@ -221,9 +225,7 @@ def test_missing_branch_column_fails(tmp_path):
 
 
 def test_garbled_branch_fails(tmp_path):
-    step = first_order(100e-9, 20e-6, 10e-6)
-    late = first_order(100e-9, 1.2e-3, 10e-6)
-    write_both(tmp_path, step, step, late, late)
+    write_steps(tmp_path)
     path = tmp_path / "startup_slow.txt"
     lines = path.read_text().splitlines()
     fields = lines[20000].split()
@@ -244,9 +246,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_garbled_record_fails(tmp_path):
-    step = first_order(100e-9, 20e-6, 10e-6)
-    late = first_order(100e-9, 1.2e-3, 10e-6)
-    write_both(tmp_path, step, step, late, late)
+    write_steps(tmp_path)
     path = tmp_path / "startup_slow.txt"
     lines = path.read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
@@ -256,9 +256,7 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_wrong_columns_fail(tmp_path):
-    step = first_order(100e-9, 20e-6, 10e-6)
-    late = first_order(100e-9, 1.2e-3, 10e-6)
-    write_both(tmp_path, step, step, late, late)
+    write_steps(tmp_path)
     path = tmp_path / "startup_fast.txt"
     path.write_text(path.read_text().replace("i(vma) i(vmb)", "i(vmb) i(vma)", 1))
     with pytest.raises(ValueError):
@@ -266,9 +264,7 @@ def test_wrong_columns_fail(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    step = first_order(100e-9, 20e-6, 10e-6)
-    late = first_order(100e-9, 1.2e-3, 10e-6)
-    write_both(tmp_path, step, step, late, late)
+    write_steps(tmp_path)
     path = tmp_path / "startup_slow.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:15000]) + "\n")
@@ -277,9 +273,7 @@ def test_short_record_fails(tmp_path):
 
 
 def test_script_prints_figures_and_fails_without_data(tmp_path):
-    step = first_order(100e-9, 20e-6, 10e-6)
-    late = first_order(100e-9, 1.2e-3, 10e-6)
-    write_both(tmp_path, step, step, late, late)
+    write_steps(tmp_path)
     script = ROOT / "benches" / "startup_post.py"
     result = subprocess.run([sys.executable, str(script), str(tmp_path)],
                             capture_output=True, text=True, check=True)
