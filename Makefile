@@ -35,10 +35,16 @@ typical: setup
 	@cat $(TYPICAL)/spec/table.md
 
 # TESTS AND SIGN-OFF
+# pytest runs on two workers beside the signoff runs, because its longest cases
+# are single ngspice runs that would leave the other cores idle. Its log is
+# printed once both have ended.
 test: setup layout
-	python3 -m pytest -q -n auto tests
-	@status=0; \
+	@mkdir -p build
+	@python3 -m pytest -q -n 2 tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	wait $$tests || status=1; \
+	echo; echo "== pytest"; cat build/pytest.log; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -87,15 +87,16 @@ build/venv):
 | Command | What it does |
 |---|---|
 | `make` | the whole macro at typical: every bench at tt without mismatch in one `signoff sim` call, then its table of results |
-| `make test` | builds the core layout, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | builds the core layout, then runs pytest (two workers) beside `signoff run` on every configuration in signoff/, then prints the pytest log and signoff/pending |
 
 `.ci/run` checks the tools (ngspice, signoff, magic, netgen, klayout and the
 kit), installs the Python packages and calls `make test`. Its verdicts are
-SIGNOFF PASS for vb_core and SIGNOFF OPEN for virga_bias. On a clean clone it
-took 885 s on 8 cores with pytest on one core (232 s of that). pytest now runs
-on every core (pytest-xdist), which took 106 s on the same machine, so a run
-should take about 13 minutes (estimate). The 90 trim samples take most of the
-signoff run.
+SIGNOFF PASS for vb_core and SIGNOFF OPEN for virga_bias. On a clean clone on
+8 cores it took 885 s with pytest on one core before the signoff runs, and
+895 s with pytest on every core before them (119 s of pytest, and a signoff
+run of virga_bias that took 666 s against 564 s the first time). pytest now
+runs beside the signoff runs. The 90 trim samples take most of the time,
+about 37 s of one core each on the extracted core.
 
 Other targets, outside CI:
 
