@@ -26,7 +26,7 @@ netlists:
 # the benches in parallel.
 TYPICAL := build/signoff/virga_bias.typical
 
-typical: setup
+typical: setup layout
 	@mkdir -p build
 	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(TYPICAL) > build/typical.log 2>&1 \
 	  || { cat build/typical.log; exit 1; }
@@ -71,13 +71,13 @@ mismatch: setup
 	$(MAKE) --no-print-directory mismatch-summary || status=1; \
 	exit $$status
 
-mismatch-trim: setup
+mismatch-trim: setup layout
 	@mkdir -p $(MISMATCH)
 	@signoff sim $(MISMATCH_CONFIG) trim --corner tt,ss,ff --samples $(TRIM_SAMPLES) --seed $(MISMATCH_SEED) \
 	  -j $(MISMATCH_JOBS) --out $(MISMATCH)/trim > $(MISMATCH)/trim.log 2>&1; \
 	status=$$?; cat $(MISMATCH)/trim.log; exit $$status
 
-mismatch-startup: setup
+mismatch-startup: setup layout
 	@mkdir -p $(MISMATCH)
 	@signoff sim $(MISMATCH_CONFIG) startup --corner ss,ff --samples $(STARTUP_SAMPLES) --seed $(MISMATCH_SEED) \
 	  -j $(MISMATCH_JOBS) --out $(MISMATCH)/startup > $(MISMATCH)/startup.log 2>&1; \
@@ -121,7 +121,7 @@ CROSSINGS_JOBS   ?= 3
 
 # --corner puts every row at these corners, so the typical-only rows
 # output_a_typical and output_b_typical show as missed and the exit status is 1.
-crossings: setup
+crossings: setup layout
 	@mkdir -p build
 	@status=0; \
 	signoff sim $(CROSSINGS_CONFIG) dc line startup loop --corner $(CROSSINGS) --samples 0 \
