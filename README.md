@@ -92,11 +92,10 @@ build/venv):
 `.ci/run` checks the tools (ngspice, signoff, magic, netgen, klayout and the
 kit), installs the Python packages and calls `make test`. Its verdicts are
 SIGNOFF PASS for vb_core and SIGNOFF OPEN for virga_bias. On a clean clone on
-8 cores it took 885 s with pytest on one core before the signoff runs, and
-895 s with pytest on every core before them (119 s of pytest, and a signoff
-run of virga_bias that took 666 s against 564 s the first time). pytest now
-runs beside the signoff runs. The 90 trim samples take most of the time,
-about 37 s of one core each on the extracted core.
+8 cores it took 740 s, with pytest (252 s on its two workers) beside the
+signoff runs. Before that arrangement, with pytest ahead of the signoff runs,
+it took 885 to 895 s. The 90 trim samples take most of the signoff run, about
+37 s of one core each on the extracted core.
 
 Other targets, outside CI:
 
