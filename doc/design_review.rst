@@ -178,21 +178,22 @@ changed:
      - Covered by
    * - F1
      - The start-up pull-up (gates on NG) kept 1.2 nA at tt and 14.8 nA at ff
-       after start, and iq read 338.8 nA at ff against 298.6 nA at tt.
+       after start (scratch runs with an ammeter in the block's supply), and
+       iq read 338.8 nA at ff against 298.6 nA at tt (signoff sim, schematic).
      - M
      - The pull-up gate is the latch node OFF, which half a mirror unit lifts
        to VDD once the core runs. The block then draws 6 to 10 pA at tt, ss
-       and ff.
+       and ff (startup bench in signoff run, vb_core extracted).
      - startup_branch (branch_na of the startup bench, at most 2 nA at every
        corner)
    * - F2
      - The kick devices pulled PG and PC with microamperes, so the pins peaked
        at 3.6, 0.9 and 9.3 uA at tt, ss and ff on the 10 us ramp and stayed
-       over 190 nA for about 30 us.
+       over 190 nA for about 30 us (startup bench at tt, ss and ff, schematic).
      - M
      - The kick node is eight diode units and each kick device is one more
        unit, fed by a pull-up whose gate is clamped two diode drops under VDD,
-       so the kick is 65 to 77 nA at every corner. The pin peak is at most
+       so the kick is 65 to 77 nA at every corner (scratch runs, schematic). The pin peak is at most
        1.58 times the settled value at tt, ss and ff, and startup_fast dropped
        to 31 to 57 us (signoff sim, vb_core extracted). At the crossing ss at 1.98 V the peak is 2.10 times the
        settled value, which we accept to keep start-up short at ff and 1.62 V

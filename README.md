@@ -147,7 +147,8 @@ wait at least 50 us, because a bit switching dumps charge onto the cascode line.
   passes 1.62 V (ss) and 108.7 nA on the 1 ms ramp (ff), held under 200 nA by
   startup_peak_fast and startup_peak_slow (signoff run). At the crossing ss at
   1.98 V the peak is 196.8 nA, 2.1 times its settled value (make crossings).
-  Once started, the start-up block draws about 10 pA.
+  Once started, the start-up block draws at most 10 pA (startup_branch in
+  signoff run, vb_core extracted).
 - After a trim code change the outputs move by about 0.1 nA at 50 us (time
   constant near 20 us, trimdac bench at tt, schematic before the core was drawn). The production trim waits
   50 us, which is enough for its 4 % window.
