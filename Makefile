@@ -1,6 +1,6 @@
 CONFIG  := signoff/virga_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc trimdac trim drift line compliance iq startup loop
+BENCHES := dc trimdac trim drift line compliance iq startup loop model
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -11,7 +11,7 @@ all: typical
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
+	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test,datasheet]'
 	touch $@
 
 setup: $(VENV)/.installed
@@ -20,13 +20,22 @@ setup: $(VENV)/.installed
 netlists:
 	python3 design/gen_output_mirror.py
 
+# BEHAVIOURAL MODEL
+# signoff loads the compiled model into every simulation ([spice] osdi), so
+# every target that simulates the macro builds it first.
+OSDI := build/virga_bias.osdi
+
+$(OSDI): model/virga_bias.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # WHOLE MACRO AT TYPICAL
 # Nominal runs without mismatch, so the trim rows of 30 samples stay out of the
 # table and show only as the figures of their bench. One signoff sim call runs
 # the benches in parallel.
 TYPICAL := build/signoff/virga_bias.typical
 
-typical: setup layout
+typical: setup layout $(OSDI)
 	@mkdir -p build
 	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(TYPICAL) > build/typical.log 2>&1 \
 	  || { cat build/typical.log; exit 1; }
@@ -38,7 +47,7 @@ typical: setup layout
 # pytest runs on two workers beside the signoff runs, because its longest cases
 # are single ngspice runs that would leave the other cores idle. Its log is
 # printed once both have ended.
-test: setup layout
+test: setup layout $(OSDI)
 	@mkdir -p build
 	@python3 -m pytest -q -n 2 tests > build/pytest.log 2>&1 & tests=$$!; \
 	status=0; \
@@ -71,13 +80,13 @@ mismatch: setup
 	$(MAKE) --no-print-directory mismatch-summary || status=1; \
 	exit $$status
 
-mismatch-trim: setup layout
+mismatch-trim: setup layout $(OSDI)
 	@mkdir -p $(MISMATCH)
 	@signoff sim $(MISMATCH_CONFIG) trim --corner tt,ss,ff --samples $(TRIM_SAMPLES) --seed $(MISMATCH_SEED) \
 	  -j $(MISMATCH_JOBS) --out $(MISMATCH)/trim > $(MISMATCH)/trim.log 2>&1; \
 	status=$$?; cat $(MISMATCH)/trim.log; exit $$status
 
-mismatch-startup: setup layout
+mismatch-startup: setup layout $(OSDI)
 	@mkdir -p $(MISMATCH)
 	@signoff sim $(MISMATCH_CONFIG) startup --corner ss,ff --samples $(STARTUP_SAMPLES) --seed $(MISMATCH_SEED) \
 	  -j $(MISMATCH_JOBS) --out $(MISMATCH)/startup > $(MISMATCH)/startup.log 2>&1; \
@@ -89,6 +98,24 @@ mismatch-summary: setup
 	  --run $(MISMATCH)/startup $(STARTUP_SAMPLES) $(MISMATCH_STARTUP_ROWS) ss,ff \
 	  > $(MISMATCH)/summary.txt 2>&1; \
 	status=$$?; echo; cat $(MISMATCH)/summary.txt; exit $$status
+
+# MODEL SWEEPS
+# Outside CI: the model bench fits a card at tt, ss and ff, then the compiled
+# model runs every code over 0 to 70 C and 1.62 to 1.98 V with each card. The
+# sweep exits 1 when a code misses a drift or line limit, after writing every
+# table and build/model/sweeps/summary.txt.
+MODEL_RUNS := build/model
+
+.PHONY: model-sweeps
+
+model-sweeps: setup layout $(OSDI)
+	@mkdir -p $(MODEL_RUNS)
+	@status=0; \
+	signoff sim $(CONFIG) model --corner tt,ss,ff --samples 0 -j 2 --out $(MODEL_RUNS)/fit \
+	  > $(MODEL_RUNS)/fit.log 2>&1 || status=1; \
+	cat $(MODEL_RUNS)/fit.log; echo; \
+	python3 -m virga_model sweep --fit $(MODEL_RUNS)/fit --corner tt,ss,ff --out $(MODEL_RUNS)/sweeps || status=1; \
+	exit $$status
 
 # CORE LAYOUT
 # Magic exits with 0 even when the script stops on an error, so the target
@@ -121,7 +148,7 @@ CROSSINGS_JOBS   ?= 3
 
 # --corner puts every row at these corners, so the typical-only rows
 # output_a_typical and output_b_typical show as missed and the exit status is 1.
-crossings: setup layout
+crossings: setup layout $(OSDI)
 	@mkdir -p build
 	@status=0; \
 	signoff sim $(CROSSINGS_CONFIG) dc line startup loop --corner $(CROSSINGS) --samples 0 \
@@ -129,3 +156,48 @@ crossings: setup layout
 	cat build/crossings.log; \
 	if [ -f $(CROSSINGS_OUT)/spec/table.md ]; then echo; cat $(CROSSINGS_OUT)/spec/table.md; fi; \
 	exit $$status
+
+# TRIM LOT
+# A simulated production lot through the trim procedure. Each part is the
+# macro at tt, 27 C and 1.8 V with vb_core extracted and a mismatch draw of its
+# own (seeds 7001 to 7100). A failed part keeps its row and makes the exit
+# status 1.
+TRIM_LOT_SEED  := 7
+TRIM_LOT_PARTS := 100
+TRIM_LOT_JOBS  ?= 3
+
+.PHONY: trim-lot
+
+trim-lot: setup layout
+	@mkdir -p build
+	@signoff extract $(CONFIG) vb_core > build/trim_lot_extract.log 2>&1 \
+	  || { cat build/trim_lot_extract.log; exit 1; }
+	@python3 -m virga_trim lot --parts $(TRIM_LOT_PARTS) --seed $(TRIM_LOT_SEED) --jobs $(TRIM_LOT_JOBS) \
+	  --report build/trim_lot.csv --workdir build/trim_lot > build/trim_lot.log 2>&1; \
+	status=$$?; sed -n '/^parts /,$$p' build/trim_lot.log; exit $$status
+
+# DATASHEET
+# Every bench at the corners of its rows with signoff's default mismatch
+# samples, as in signoff run, then the model sweeps and the trim lot, then the
+# plots and the characteristics table. A missed row is printed and the plots
+# are still made, but the script stops on any file that a failed bench did not
+# write.
+DATASHEET         := build/datasheet/signoff
+DATASHEET_BENCHES := dc trimdac line compliance iq startup loop trim drift model
+DATASHEET_JOBS    ?= $(shell nproc)
+
+.PHONY: datasheet
+
+# A lot with a failed part still writes its report, and the histogram shows
+# that part, so the datasheet goes on when the report is there.
+build/trim_lot.csv:
+	$(MAKE) --no-print-directory trim-lot || test -f $@
+
+datasheet: setup layout $(OSDI) build/trim_lot.csv
+	@rm -rf $(DATASHEET)
+	@mkdir -p build/datasheet
+	@signoff sim $(CONFIG) $(DATASHEET_BENCHES) -j $(DATASHEET_JOBS) --out $(DATASHEET) \
+	  > build/datasheet/signoff.log 2>&1; \
+	echo "signoff sim exit status $$?, log in build/datasheet/signoff.log"
+	@$(MAKE) --no-print-directory model-sweeps
+	python3 doc/datasheet_plots.py --signoff $(DATASHEET) --sweeps build/model/sweeps --lot build/trim_lot.csv

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each failure met while building the macro, with its cause and the fix. All runs
-are schematic.
+are schematic unless a section names another view.
 
 Kick on PG alone never started the core
 ---------------------------------------
@@ -175,3 +175,26 @@ series, weak enough to trim the overshoot as NR passes its final value, and the
 latch copy does the release once the core current has grown well past the kick
 or the sense has drained S. Without any sense the copy alone releases at every
 corner, at 73 to 88 us with peaks of 245 to 275 nA (scratch runs, schematic).
+
+Model threshold one unit low
+----------------------------
+
+The first trim threshold of the Verilog-A model was written as
+2 * (0.5 + 0.5 * tanh(x)) for each weighted bit. OpenVAF compiled it as
+tanh(x), so every code sank one unit less than its weight in ngspice. The
+threshold is now 1 / (1 + limexp(-x)), and tests/test_model_osdi.py compiles
+the source and checks each bit weight, so the compiled model is held to its
+equation (model only).
+
+Own ngspice runs without the kit's mode
+---------------------------------------
+
+signoff starts every simulation with a .spiceinit that sets the kit's
+ngspice mode (ngbehavior=hsa). Our own runs outside signoff, the slow
+simulation tests and the first simulated trim lot, had no such file, and the
+kit's models then gave other currents. Part seed 1 read 102.30 nA at code 16
+and took code 15, where the trim bench's sample 1 at tt reads 111.53 nA and
+takes code 11 (vb_core extracted). The lot tool now writes the same
+.spiceinit into every part folder, the slow tests write it into their run
+folders, and a simulated part with seed 1 then reads exactly what the trim
+bench's sample 1 reads.

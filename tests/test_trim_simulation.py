@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from virga_trim.bench import drift_figures, trim_figures
+from virga_trim.lot import write_spiceinit
 
 pytestmark = pytest.mark.slow
 
@@ -50,6 +51,8 @@ def write_cells(path):
 
 @pytest.fixture
 def typical(tmp_path):
+    # the kit's ngspice mode, as signoff runs the benches
+    write_spiceinit(tmp_path)
     return write_header(tmp_path / "header.spice", seed=1, mismatch=0), write_cells(tmp_path / "cells.spice")
 
 
@@ -136,6 +139,7 @@ def plain_deck(header, cells, code):
 
 
 def test_reads_share_one_mismatch_draw(tmp_path):
+    write_spiceinit(tmp_path)
     header = write_header(tmp_path / "header.spice", seed=3, mismatch=1)
     cells = write_cells(tmp_path / "cells.spice")
     figures, details = trim_figures(header, cells, tmp_path)

@@ -404,6 +404,15 @@ def drift_figures(header, netlist, workdir, supply, temperatures=DRIFT_TEMPERATU
     return figures, {"result": result, "temperatures": list(temperatures), "currents": currents}
 
 
+def write_drift_table(path, record):
+    lines = ["temperature_c,output_a_na,output_b_na"]
+    for temperature, current_a, current_b in zip(
+        record["temperatures"], record["currents"]["A"], record["currents"]["B"], strict=True
+    ):
+        lines.append(f"{temperature:g},{current_a * 1e9:.6f},{current_b * 1e9:.6f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 FAILED = {
     "trim": {"error_a_pct": FAILED_FIGURE, "error_b_pct": FAILED_FIGURE},
     "drift": {"total_pct": FAILED_FIGURE},
@@ -419,8 +428,14 @@ def print_figures(figures):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["lot"]:
+        from .lot import main as lot_main  # lot imports this module
+
+        return lot_main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="python3 -m virga_trim")
-    parser.add_argument("bench", choices=sorted(FAILED))
+    parser.add_argument("bench", choices=[*sorted(FAILED), "lot"])
     arguments = parser.parse_args(argv)
 
     try:
@@ -430,7 +445,8 @@ def main(argv=None):
         if arguments.bench == "trim":
             figures, _ = trim_figures(header, netlist, workdir)
         else:
-            figures, _ = drift_figures(header, netlist, workdir, float(os.environ["SIGNOFF_VDD"]))
+            figures, record = drift_figures(header, netlist, workdir, float(os.environ["SIGNOFF_VDD"]))
+            write_drift_table(Path(workdir) / "drift.csv", record)
     except Exception:
         print_figures(FAILED[arguments.bench])
         print(f"{arguments.bench} bench failed", file=sys.stderr)

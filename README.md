@@ -28,9 +28,11 @@ trim on pins corrects the remaining spread.
 ## Results
 
 vb_core (MR, MR', the four ladders, the tail and the M2 cascode) is drawn by
-layout/vb_core.tcl, and every figure below comes from the macro with that core
-as its capacitance extraction and the other five blocks as schematics. signoff
-labels such rows "met on the schematic", because not every block is drawn.
+layout/vb_core.tcl, and every transistor figure below comes from the macro with
+that core as its capacitance extraction and the other five blocks as
+schematics. signoff labels such rows "met on the schematic", because not every
+block is drawn. model_agreement compares the Verilog-A model with that same
+view.
 "signoff run" is `signoff run signoff/virga_bias.toml` in `.ci/run` on a clean
 clone, over tt (27 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V), with 30
 fixed-seed mismatch samples at each corner for the trim rows. The value given
@@ -56,7 +58,7 @@ is the worst over the corners that the row names.
 | startup_settled_low | at least 74.1 nA | 93.23 nA | ss | signoff run, startup bench |
 | startup_settled_high | at most 133.3 nA | 107.96 nA | ff | signoff run, startup bench |
 | loop_gain | at most 0.8 | 0.675 | ss | signoff run, loop bench |
-| model_agreement | at most 2 % | not built | | pending |
+| model_agreement | at most 2 % | 0.042 % | tt, code 31 | signoff run, model bench (model against vb_core extracted) |
 
 The project adds rows of its own, also met in the same runs:
 
@@ -67,6 +69,9 @@ The project adds rows of its own, also met in the same runs:
 | startup_peak_slow | at most 200 nA | 108.7 nA | ff | signoff run, startup bench (the same on the 1 ms ramp) |
 | core_balance | 0.95 to 1.05 | 0.977 | ss | `signoff run signoff/vb_core.toml`, core bench (vb_core alone, extracted) |
 
+Both planted circuit faults are caught in signoff run: the start-up pull-up
+gated by PC fails startup_fast, and bit 3 built with 6 units instead of 8 fails
+model_agreement (5.73 % at code 8, doc/model.rst).
 `signoff run signoff/vb_core.toml` also holds the drawn core to zero DRC errors
 in the kit's KLayout deck and in Magic's full rules and to an LVS match (221
 devices), and catches the planted layout fault. The core is 140.5 by 34.1 um
@@ -77,7 +82,13 @@ startup_slow reads 0 us at every corner. Beyond CI, `make crossings` ran the
 dc, line, startup and loop benches at six crossings of the ranges with every
 row met (doc/crossings.rst), and `make mismatch` ran 200 trim samples a corner
 and 30 start-up samples at ss and ff with every sample met, worst trim_b
--3.23 % (doc/mismatch.rst).
+-3.23 % (doc/mismatch.rst). `make trim-lot` trimmed a simulated lot of 100
+parts (tt, 27 C, 1.8 V, vb_core extracted, seeds 7001 to 7100) and every part
+passed, worst output B -3.59 % (doc/trim.rst). `make model-sweeps` ran the
+model at every code over 0 to 70 C and 1.62 to 1.98 V at tt, ss and ff with no
+code missing drift or line, worst drift 6.27 % and worst line 0.819 %/V, both
+at ss (doc/model.rst). doc/datasheet.rst collects the characteristics and the
+main curves.
 
 ## Commands
 
@@ -103,6 +114,9 @@ Other targets, outside CI:
 |---|---|
 | `make layout` | builds build/layout/vb_core.mag and .gds from layout/vb_core.tcl in Magic |
 | `make layout-png` | renders doc/vb_core_layout.png from the GDS ($PYTHON_EXE with klayout) |
+| `make model-sweeps` | fits the model at tt, ss and ff, then runs it at every code over 0 to 70 C and 1.62 to 1.98 V (build/model/sweeps, doc/model.rst) |
+| `make trim-lot` | the production trim on a simulated lot of 100 parts, report in build/trim_lot.csv (doc/trim.rst) |
+| `make datasheet` | every bench at its rows' corners with mismatch, the model sweeps and the lot, then the plots and the characteristics table of doc/datasheet.rst |
 | `make crossings` | dc, line, startup and loop at the six crossing corners of signoff/crossings/virga_bias_crossings.toml (exits 1, because the typical-only rows are forced onto every corner) |
 | `make mismatch` | trim with 200 samples a corner and start-up with 30 at ss and ff on seed 5 (TRIM_SAMPLES, STARTUP_SAMPLES, MISMATCH_JOBS), then the sample statistics in build/mismatch/summary.txt |
 
@@ -112,8 +126,8 @@ Other targets, outside CI:
 is not part of this repository. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which holds every unmet row and every part not built
-yet (the Verilog-A model and its bench, and the planted bit fault). Until
-signoff/pending is empty the macro is not signed off.
+yet. It is empty, so every row, bench and fault of the specification is built
+and met, and both configurations end in SIGNOFF PASS.
 
 ## Core current
 
@@ -163,7 +177,9 @@ wait at least 50 us, because a bit switching dumps charge onto the cascode line.
 | design/ | one SPICE subcircuit a block, and virga_bias.spice with the instances and the estimated loads of the wires between blocks; vb_output_mirror.spice is generated by gen_output_mirror.py |
 | layout/ | vb_core.tcl, the Magic script that draws the core from the kit's device generators, and plot_layout.py for its PNG |
 | benches/ | ngspice decks and their post scripts |
-| virga_trim/ | the production trim procedure, its instrument interface and the trim and drift benches |
+| model/ | virga_bias.va, the Verilog-A model, compiled by OpenVAF into build/virga_bias.osdi |
+| virga_model/ | the model bench (fit and comparison with the transistors) and the model sweeps |
+| virga_trim/ | the production trim procedure, its instrument interface, the lot tool and the trim and drift benches |
 | signoff/ | virga_bias.toml (kind models, the whole macro), vb_core.toml (kind analog, the drawn core), the locked limits (a copy, never edited) and pending; crossings/ and mismatch/ hold the configurations that CI does not run |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | core current, design review tables, design failures, layout, crossings, mismatch run, the layout PNG |
+| doc/ | datasheet and its plot script, model, production trim, core current, design review tables, design failures, layout, crossings, mismatch run, the layout PNG |
