@@ -98,15 +98,16 @@ build/venv):
 | Command | What it does |
 |---|---|
 | `make` | the whole macro at typical: every bench at tt without mismatch in one `signoff sim` call, then its table of results |
-| `make test` | builds the core layout, then runs pytest (two workers) beside `signoff run` on every configuration in signoff/, then prints the pytest log and signoff/pending |
+| `make test` | builds the core layout and the compiled model, then runs pytest (two workers) beside `signoff run` on every configuration in signoff/, then prints the pytest log and signoff/pending |
 
-`.ci/run` checks the tools (ngspice, signoff, magic, netgen, klayout and the
-kit), installs the Python packages and calls `make test`. Its verdicts are
-SIGNOFF PASS for vb_core and SIGNOFF OPEN for virga_bias. On a clean clone on
-8 cores it took 740 s, with pytest (252 s on its two workers) beside the
-signoff runs. Before that arrangement, with pytest ahead of the signoff runs,
-it took 885 to 895 s. The 90 trim samples take most of the signoff run, about
-37 s of one core each on the extracted core.
+`.ci/run` checks the tools (ngspice, openvaf, signoff, magic, netgen, klayout
+and the kit), installs the Python packages and calls `make test`. Both
+verdicts are SIGNOFF PASS, and both planted circuit faults and the layout
+fault are caught. On a clean clone on 8 cores it took 627 s, with pytest (362
+cases, 233 s on its two workers) beside the signoff runs (commit f65ef8a,
+which added the model, the lot tool and the datasheet). The 90 trim samples
+take most of the signoff run, about 37 s of one core each on the extracted
+core.
 
 Other targets, outside CI:
 
