@@ -56,7 +56,8 @@ L is a finding that leaves the rows met with less margin than planned.
        compile.
      - S
      - The model takes five scalar inputs TRIM0 to TRIM4.
-     - model_agreement (pending, model not built yet)
+     - model_agreement (model bench, 0.042 % at tt in signoff run);
+       tests/test_model_osdi.py
    * - R6
      - Trim figures taken from the procedure's own readings cancel a scale error
        of the instrument. A kit res_high_po as sense resistor moves by +13.8 % at
@@ -129,7 +130,8 @@ Minor findings adopted
        model fitted per bit would follow it.
      - The planned bit fault has 6 units, and the model keeps ideal binary
        weights.
-     - bit-weight figures of trimdac; the bit fault is pending with the model
+     - bit-weight figures of trimdac; fault bit3_six_units, caught by
+       model_agreement with 5.73 % at tt in signoff run
    * - Quiescent current must exclude the next stages.
      - The iq bench feeds the next stages from a separate source.
      - quiescent
