@@ -50,6 +50,20 @@ def test_vector_dump(rc_session):
     assert data["v(out)"][-1] == pytest.approx(1 - np.exp(-5), abs=0.01)
 
 
+def test_vector_dump_of_a_dc_sweep(rc_session):
+    rc_session.command("dc vin 0 2 0.5")
+    data = rc_session.vectors("v(in)", scale="v-sweep")
+    assert list(data) == ["v-sweep", "v(in)"]
+    assert data["v-sweep"] == pytest.approx([0.0, 0.5, 1.0, 1.5, 2.0])
+    assert data["v(in)"] == pytest.approx(data["v-sweep"])
+
+
+def test_vector_dump_with_the_wrong_scale_raises(rc_session):
+    rc_session.command("dc vin 0 2 0.5")
+    with pytest.raises(SimulationError):
+        rc_session.vectors("v(in)")
+
+
 @pytest.mark.parametrize(
     "command",
     ["no_such_command", "print v(nowhere)", "tran 10n"],

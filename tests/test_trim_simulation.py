@@ -8,36 +8,11 @@ from pathlib import Path
 import pytest
 
 from virga_trim.bench import drift_figures, trim_figures
-from virga_trim.lot import write_spiceinit
+from virga_trim.lot import write_header, write_spiceinit
 
 pytestmark = pytest.mark.slow
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-
-
-def write_header(path, seed, mismatch):
-    includes = [
-        "continuous/parameters_fet_tt.spice",
-        "continuous/parameters_res_nom.spice",
-        "continuous/parameters_cap_nom.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        "corners/tt.spice",
-        "corners/tt/specialized_cells.spice",
-        "rescap/res_typical__cap_typical.spice",
-        "rescap/res_typical__cap_typical__lin.spice",
-    ]
-    lines = ["* tt models for the trim tests", f".param MC_MM_SWITCH={mismatch}", ".param MC_PR_SWITCH=0"]
-    lines += [".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {MODELS / include}" for include in includes]
-    lines += [f".option seed={seed}", ".temp 27", ".param vdd=1.8"]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def write_cells(path):

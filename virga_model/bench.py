@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from virga_trim.bench import NEXT_STAGE, ROOT, TOP_NETLIST
 from virga_trim.measure import window_average
 from virga_trim.ngspice import NgspiceSession, SimulationError
 
@@ -24,9 +25,6 @@ from .fit import (
     write_compare,
 )
 
-ROOT = Path(__file__).resolve().parent.parent
-TOP_NETLIST = ROOT / "design" / "virga_bias.spice"
-NEXT_STAGE = ROOT / "benches" / "next_stage.inc"
 OSDI = ROOT / "build" / "virga_bias.osdi"
 
 # FIT CONDITIONS

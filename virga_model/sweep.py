@@ -151,20 +151,8 @@ def strap_commands(code):
 
 
 def sweep_data(session, sweep, scale):
-    # NgspiceSession.vectors expects a time scale, so a dc sweep is dumped here.
-    path = session.workdir / "sweep_vectors.txt"
-    session.command("set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} i(vmeter_a) i(vmeter_b)")
-    try:
-        with path.open() as stream:
-            header = stream.readline().split()
-            table = np.loadtxt(stream, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"unreadable sweep dump: {error}") from error
-    finally:
-        path.unlink(missing_ok=True)
-    if header != [scale, "i(vmeter_a)", "i(vmeter_b)"] or table.shape[1] != 3 or not np.all(np.isfinite(table)):
-        raise SimulationError(f"sweep dump has columns {header}, expected {scale} and both ammeters")
-    points, currents_a, currents_b = table.T
+    data = session.vectors("i(vmeter_a)", "i(vmeter_b)", scale=scale)
+    points, currents_a, currents_b = data[scale], data["i(vmeter_a)"], data["i(vmeter_b)"]
     if points.size != len(sweep) or not np.allclose(points, sweep, rtol=0.0, atol=1e-6):
         raise SimulationError(f"the sweep returned points {points}, expected {sweep}")
     if min(currents_a.min(), currents_b.min()) < LOWEST_CURRENT:

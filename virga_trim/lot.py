@@ -100,11 +100,11 @@ def model_directory():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 
-def write_header(path, seed, models=None):
+def write_header(path, seed, models=None, mismatch=1):
     models = model_directory() if models is None else Path(models)
     lines = [
         f"* tt temp={TRIM_TEMPERATURE:g} vdd={TRIM_SUPPLY:g} seed {seed}",
-        ".param MC_MM_SWITCH=1",
+        f".param MC_MM_SWITCH={mismatch}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
@@ -271,7 +271,8 @@ def trim_part(part):
             result = trim(log)
     except TrimError as error:
         kind = READING_KINDS.get(type(error), "trim error")
-        reason = f"{kind} {log.where()}: {error}"
+        where = "before the first reading" if log is None else log.where()
+        reason = f"{kind} {where}: {error}"
     except SimulationError as error:
         reason = str(error) if str(error).startswith("ngspice") else f"ngspice: {error}"
     except Exception as error:

@@ -87,7 +87,7 @@ class NgspiceSession:
                 return match.group(1)
         raise SimulationError(f"ngspice printed no variable {name}")
 
-    def vectors(self, *names):
+    def vectors(self, *names, scale="time"):
         self.dump_count += 1
         path = self.workdir / f"virga_trim_vectors_{self.dump_count}.txt"
         self.command("set wr_singlescale", "set wr_vecnames", "wrdata " + path.name + " " + " ".join(names))
@@ -100,7 +100,7 @@ class NgspiceSession:
         finally:
             path.unlink(missing_ok=True)
 
-        expected = ["time"] + [name.lower() for name in names]
+        expected = [scale] + [name.lower() for name in names]
         if [name.lower() for name in header] != expected or table.shape[1] != len(expected):
             raise SimulationError(f"vector dump has columns {header}, expected {expected}")
         if not np.all(np.isfinite(table)):
