@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virga_trim.bench import NEXT_STAGE, ROOT, TOP_NETLIST
+from virga_trim.bench import NEXT_STAGE, ROOT, TOP_NETLIST, print_figures
 from virga_trim.measure import window_average
 from virga_trim.ngspice import NgspiceSession, SimulationError
 
@@ -394,14 +394,6 @@ def bench_figures(header, netlist, workdir):
         "vknee_mv": parameters["vknee"] * 1e3,
         "gout_pct_per_v": parameters["gout"] * 100,
     }
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.6g}")
 
 
 def bench_main():
