@@ -117,21 +117,28 @@ model-sweeps: setup layout $(OSDI)
 	python3 -m virga_model sweep --fit $(MODEL_RUNS)/fit --corner tt,ss,ff --out $(MODEL_RUNS)/sweeps || status=1; \
 	exit $$status
 
-# CORE LAYOUT
-# Magic exits with 0 even when the script stops on an error, so the target
-# reads its log and looks for the GDS, which the script writes last.
+# LAYOUT
+# Every leaf script in layout/ draws its cell into build/layout from nothing.
+# Magic exits with 0 even when a script stops on an error, so the target reads
+# each log and looks for the GDS, which the script writes last.
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES     := $(patsubst layout/%.tcl,%,$(wildcard layout/vb_*.tcl))
 
 .PHONY: layout layout-png
 
 layout:
-	@mkdir -p build
-	@PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vb_core.tcl \
-	  < /dev/null > build/layout.log 2>&1; \
-	if grep -q 'Error' build/layout.log || [ ! -f build/layout/vb_core.gds ]; then \
-	  cat build/layout.log; echo "layout/vb_core.tcl failed"; exit 1; fi
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	@status=0; \
+	for leaf in $(LEAVES); do \
+	  PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$leaf.tcl \
+	    < /dev/null > build/layout/$$leaf.log 2>&1; \
+	  if grep -q 'Error' build/layout/$$leaf.log || [ ! -f build/layout/$$leaf.gds ]; then \
+	    cat build/layout/$$leaf.log; echo "layout/$$leaf.tcl failed"; status=1; fi; \
+	done; \
+	exit $$status
 
 layout-png: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/layout/vb_core.gds doc/vb_core_layout.png

@@ -4,7 +4,7 @@ from pathlib import Path
 OUTPUT = Path(__file__).with_name("vb_output_mirror.spice")
 MODEL = "sky130_fd_pr__nfet_01v8"
 
-INPUT_UNITS = 18
+INPUT_UNITS = 36
 FIXED_UNITS = 29
 BITS = 5
 

@@ -26,10 +26,16 @@ XPNG_1 png_1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 
 XCNG_1 NG PC png_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT MIRROR INPUT
-XPIIN_0 piin_0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 42.9 nA for 18 output units
+* Four units, 85.7 nA for 36 output units, so the output gate line charges at
+* twice the rate of two units and start-up stays short with large output units.
+XPIIN_0 piin_0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units into IIN
 XCIIN_0 IIN PC piin_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPIIN_1 piin_1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCIIN_1 IIN PC piin_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPIIN_2 piin_2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCIIN_2 IIN PC piin_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPIIN_3 piin_3 PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCIIN_3 IIN PC piin_3 VDD sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CASCODE BIAS
 XPNC_0 pnc_0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, half the branch current

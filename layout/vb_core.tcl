@@ -1,66 +1,6 @@
-file delete -force build/layout
+source layout/primitives.tcl
 file mkdir build/layout
 cd build/layout
-units internal
-snap internal
-
-# DRAWING HELPERS
-# Coordinates are in um and land on the 5 nm grid.
-proc u {x} { return [expr {round($x * 200)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
-        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Metal must pass 0.03 um beyond a via1 along two whole opposite edges, so a
-# via1 gets its own metal1 pad (long along the wire), wires run 0.16 um past a
-# via centre and tracks are 0.32 um wide.
-proc via1 {x y {along v}} {
-    if {$along eq "v"} {set dx 0.13; set dy 0.16} else {set dx 0.16; set dy 0.13}
-    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    square via1 $x $y 0.26
-}
-proc via2 {x y} {
-    square metal3 $x $y 0.34
-    square via2 $x $y 0.28
-}
-
-proc m1_line {x y1 y2} { rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2 }
-proc m1_join {x1 x2 y} { rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}] }
-
-proc place {cell x y {orient {}}} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    getcell $cell {*}$orient child 0 0
-}
-
-proc tag {name layer x y {port 0}} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    label $name c $layer
-    if {$port} {
-        select area label
-        port make
-        select clear
-    }
-}
-
-# DEVICE CELLS
-# Each cell is one call of the kit's generator, without its own guard ring.
-# A ladder is one diffusion with ten gates: the inner contacts are left
-# unwired, so the fingers run in series.
-proc device {name params} {
-    load $name
-    set defaults [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    sky130::sky130_fd_pr__nfet_01v8_draw [dict merge $defaults \
-        {guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100} $params]
-    save $name
-}
 
 device vb_core_unit    {w 4 l 0.75 nf 10}
 device vb_core_dummy   {w 4 l 0.75 nf 2}
@@ -311,10 +251,7 @@ column NR $row3_edge C D
 # GUARD RING
 # One substrate tap ring on VSS around the whole core. The VSS tracks end on
 # its metal1.
-set ring_params [dict merge $sky130::ruleset \
-    {plus_diff_type psd plus_contact_type psc sub_type psub viagb 90 viagt 90 viagl 100 viagr 100}]
-box values 0 [u [expr {($ring_bottom + $ring_top) / 2.0}]] 0 [u [expr {($ring_bottom + $ring_top) / 2.0}]]
-sky130::guard_ring [expr {2 * $ring_x}] [expr {$ring_top - $ring_bottom}] $ring_params
+ring 0 [expr {($ring_bottom + $ring_top) / 2.0}] [expr {2 * $ring_x}] [expr {$ring_top - $ring_bottom}]
 foreach channel {A B} {
     foreach side {-1 1} {
         via1 [expr {$side * $ring_x}] $track_y($channel,VSS)
@@ -339,8 +276,5 @@ tag NX metal2 -20 $track_y(A,NX)
 tag NZ metal2 0 $track_y(A,NZ)
 tag DC metal2 -20 $track_y(A,DC)
 
-# OUTPUT
-select top cell
-save vb_core
-gds write vb_core
+finish vb_core
 quit -noprompt

@@ -18,7 +18,7 @@ def test_output_mirror_matches_its_generator():
 
 
 def test_output_mirror_unit_count():
-    # 18 input units and 29 + 1 + 2 + 4 + 8 + 16 units on each output, two devices a unit
+    # 36 input units and 29 + 1 + 2 + 4 + 8 + 16 units on each output, two devices a unit
     devices = [line for line in load_generator().netlist().splitlines() if line.startswith("X")]
-    assert len(devices) == 2 * (18 + 2 * 60)
+    assert len(devices) == 2 * (36 + 2 * 60)
     assert not any(" m=" in line or "mult=" in line for line in devices)
