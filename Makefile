@@ -145,20 +145,21 @@ layout-png: layout
 
 # CROSSINGS
 # Outside CI: the shortest benches once at the crossings of the supply,
-# temperature and passive ranges. The log stays in build/crossings.log.
-CROSSINGS_CONFIG := signoff/crossings/virga_bias_crossings.toml
-CROSSINGS_OUT    := build/signoff/virga_bias_crossings
-CROSSINGS        := ss_high_vdd,ff_low_vdd,tt_0c,tt_70c,ff_rc_high,ss_rc_low
-CROSSINGS_JOBS   ?= 3
+# temperature and passive ranges. Without --corner each row is judged at its
+# own corners, so a typical-only row is judged at tt alone and every other row
+# at tt, ss, ff and the six crossings. The exit status is 1 only on a missed
+# row or a failed run. The log stays in build/crossings.log.
+CROSSINGS_CONFIG  := signoff/crossings/virga_bias_crossings.toml
+CROSSINGS_OUT     := build/signoff/virga_bias_crossings
+CROSSINGS_BENCHES := dc line startup loop
+CROSSINGS_JOBS    ?= 3
 
 .PHONY: crossings
 
-# --corner puts every row at these corners, so the typical-only rows
-# output_a_typical and output_b_typical show as missed and the exit status is 1.
 crossings: setup layout $(OSDI)
 	@mkdir -p build
 	@status=0; \
-	signoff sim $(CROSSINGS_CONFIG) dc line startup loop --corner $(CROSSINGS) --samples 0 \
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --samples 0 \
 	  -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT) > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; \
 	if [ -f $(CROSSINGS_OUT)/spec/table.md ]; then echo; cat $(CROSSINGS_OUT)/spec/table.md; fi; \

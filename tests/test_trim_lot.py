@@ -343,15 +343,28 @@ def test_summary_of_a_lot_with_no_readings():
 
 
 def test_part_seeds_of_a_lot():
-    assert lot.part_seed(7, 1) == 7001
-    assert lot.part_seed(7, 100) == 7100
+    assert lot.part_seed(7, 1) == 1_000_007_001
+    assert lot.part_seed(7, 100) == 1_000_007_100
     parts = lot.simulated_lot(3, 7, "work")
-    assert [(part.number, part.seed) for part in parts] == [(1, 7001), (2, 7002), (3, 7003)]
+    assert [(part.number, part.seed) for part in parts] == [
+        (1, 1_000_007_001), (2, 1_000_007_002), (3, 1_000_007_003)]
     assert [part.workdir.name for part in parts] == ["part_001", "part_002", "part_003"]
-    with pytest.raises(ValueError):
-        lot.part_seed(7, 1000)
-    with pytest.raises(ValueError):
-        lot.part_seed(7, 0)
+    for lot_seed, number in ((7, 1000), (7, 0), (0, 1), (1_000_000, 1)):
+        with pytest.raises(ValueError):
+            lot.part_seed(lot_seed, number)
+
+
+def signoff_sample_seed(seed, sample):
+    # signoff's draw of sample k (from 1) under --seed S
+    return abs(seed) % 100_000 * 10_000 + sample
+
+
+def test_part_seeds_never_meet_signoff_samples():
+    # lot seed 50 once gave the seeds of make mismatch (--seed 5)
+    assert lot.part_seed(50, 1) != signoff_sample_seed(5, 1)
+    highest_signoff = signoff_sample_seed(99_999, 10_000)
+    assert lot.part_seed(1, 1) > highest_signoff
+    assert lot.part_seed(lot.LOT_SEEDS, lot.PARTS_PER_LOT) < 2**31
 
 
 def test_header_draws_mismatch_at_tt(tmp_path):
@@ -394,17 +407,17 @@ def test_lot_without_the_extracted_core_fails_every_part(tmp_path, capsys):
     report = tmp_path / "lot.csv"
     report.write_text("stale\n")
     arguments = ["--parts", "3", "--jobs", "2", "--report", str(report), "--workdir", str(tmp_path / "parts")]
-    status = bench.main(["lot", *arguments, "--core", str(tmp_path / "no_core.spice")])
+    status = lot.main([*arguments, "--core", str(tmp_path / "no_core.spice")])
 
     assert status == 1
     rows = read_back(report)
     assert [row["part"] for row in rows] == ["1", "2", "3"]
-    assert [row["seed"] for row in rows] == ["7001", "7002", "7003"]
+    assert [row["seed"] for row in rows] == ["1000007001", "1000007002", "1000007003"]
     assert all(row["result"] == "fail" and "missing extracted core" in row["reason"] for row in rows)
     assert "parts 3, passed 0, failed 3" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("arguments", [["--parts", "0"], ["--parts", "1000"], ["--seed", "0"], ["--jobs", "0"]])
+@pytest.mark.parametrize("arguments", [["--parts", "0"], ["--parts", "1000"], ["--seed", "0"], ["--seed", "1000000"], ["--jobs", "0"]])
 def test_lot_refuses_bad_options(arguments, tmp_path):
     with pytest.raises(SystemExit):
         lot.main([*arguments, "--report", str(tmp_path / "lot.csv"), "--workdir", str(tmp_path)])
@@ -473,7 +486,7 @@ def test_short_simulated_lot(tmp_path):
     assert "parts 2, passed 2, failed 0" in run.stdout
 
     rows = read_back(report)
-    assert [(row["part"], row["seed"]) for row in rows] == [("1", "7001"), ("2", "7002")]
+    assert [(row["part"], row["seed"]) for row in rows] == [("1", "1000007001"), ("2", "1000007002")]
     for row in rows:
         assert row["result"] == "pass" and row["reason"] == ""
         assert all(row[column] != "" for column in NUMERIC)
@@ -485,5 +498,22 @@ def test_short_simulated_lot(tmp_path):
     for number in (1, 2):
         folder = tmp_path / "parts" / f"part_{number:03d}"
         assert (folder / "trim.sp").is_file() and (folder / "trim.log").is_file()
-        assert f".option seed={7000 + number}" in (folder / "header.spice").read_text()
+        assert f".option seed={1_000_007_000 + number}" in (folder / "header.spice").read_text()
     assert rows[0]["current_16_na"] != rows[1]["current_16_na"]
+
+
+# MODULES
+
+
+def test_bench_does_not_import_the_lot():
+    run = subprocess.run(
+        [sys.executable, "-c", "import sys, virga_trim.bench; print('virga_trim.lot' in sys.modules)"],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "False"
+
+
+def test_bench_command_refuses_lot():
+    with pytest.raises(SystemExit):
+        bench.main(["lot"])

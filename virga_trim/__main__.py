@@ -1,5 +1,7 @@
 import sys
 
-from .bench import main
+from . import bench, lot
 
-sys.exit(main())
+if sys.argv[1:2] == ["lot"]:
+    sys.exit(lot.main(sys.argv[2:]))
+sys.exit(bench.main())

@@ -428,14 +428,8 @@ def print_figures(figures):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if argv[:1] == ["lot"]:
-        from .lot import main as lot_main  # lot imports this module
-
-        return lot_main(argv[1:])
-
     parser = argparse.ArgumentParser(prog="python3 -m virga_trim")
-    parser.add_argument("bench", choices=[*sorted(FAILED), "lot"])
+    parser.add_argument("bench", choices=sorted(FAILED))
     arguments = parser.parse_args(argv)
 
     try:

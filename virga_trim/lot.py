@@ -45,7 +45,15 @@ COLUMNS = (
 # SIMULATED LOT
 DEFAULT_LOT_SEED = 7
 DEFAULT_PARTS = 100
-PARTS_PER_LOT = 999  # part seeds are lot seed * 1000 + part number
+PARTS_PER_LOT = 999
+LOT_SEEDS = 999_999
+
+# PART SEEDS
+# signoff draws sample k of --seed S as (S mod 100000) * 10000 + k, which stays
+# at or below 1e9 for up to 10000 samples a run. Part seeds start above that, so
+# no part of any lot can share a mismatch draw with a signoff sample, and the
+# largest (2e9 - 1) still fits ngspice's 32-bit seed.
+SIGNOFF_SEED_CEILING = 1_000_000_000
 DEFAULT_REPORT = ROOT / "build" / "trim_lot.csv"
 DEFAULT_WORKDIR = ROOT / "build" / "trim_lot"
 DEFAULT_CORE = ROOT / "build" / "extracted" / "vb_core.spice"
@@ -77,9 +85,11 @@ READING_KINDS = {
 
 
 def part_seed(lot_seed, number):
+    if not 1 <= lot_seed <= LOT_SEEDS:
+        raise ValueError(f"lot seed {lot_seed} is outside 1..{LOT_SEEDS}")
     if not 1 <= number <= PARTS_PER_LOT:
         raise ValueError(f"part number {number} is outside 1..{PARTS_PER_LOT}")
-    return lot_seed * 1000 + number
+    return SIGNOFF_SEED_CEILING + lot_seed * 1000 + number
 
 
 # PARTS
@@ -374,7 +384,7 @@ def progress_line(row):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m virga_trim lot")
     parser.add_argument("--parts", type=int, default=DEFAULT_PARTS)
-    parser.add_argument("--seed", type=int, default=DEFAULT_LOT_SEED, help="lot seed, part k gets seed*1000+k")
+    parser.add_argument("--seed", type=int, default=DEFAULT_LOT_SEED, help="lot seed, part k gets 1e9 + seed*1000 + k")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--report", type=Path, default=DEFAULT_REPORT)
     parser.add_argument("--workdir", type=Path, default=DEFAULT_WORKDIR)
@@ -383,9 +393,8 @@ def main(argv=None):
 
     if not 1 <= arguments.parts <= PARTS_PER_LOT:
         parser.error(f"--parts must be in 1..{PARTS_PER_LOT}")
-    # Lot seed 0 would give part seeds 1..30, which signoff's own samples use.
-    if arguments.seed < 1:
-        parser.error("--seed must be at least 1")
+    if not 1 <= arguments.seed <= LOT_SEEDS:
+        parser.error(f"--seed must be in 1..{LOT_SEEDS}")
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
 
