@@ -45,14 +45,25 @@ typical: setup layout $(OSDI)
 
 # TESTS AND SIGN-OFF
 # pytest runs on two workers beside the signoff runs, because its longest cases
-# are single ngspice runs that would leave the other cores idle. Its log is
-# printed once both have ended.
+# are single ngspice runs that would leave the other cores idle. The drawn
+# leaves' own configurations are short and run one after another beside the
+# whole macro. Every log is printed once all have ended.
+MACRO_CONFIGS  := $(CONFIG)
+LEAF_CONFIGS   := $(filter-out $(MACRO_CONFIGS),$(CONFIGS))
+
 test: setup layout $(OSDI)
-	@mkdir -p build
+	@mkdir -p build/test
 	@python3 -m pytest -q -n 2 tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run $(CONFIG) > build/test/macro.log 2>&1 & macro=$$!; \
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(LEAF_CONFIGS); do \
+	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$macro || status=1; \
 	wait $$tests || status=1; \
+	for config in $(LEAF_CONFIGS) $(MACRO_CONFIGS); do \
+	  echo; echo "== signoff run $$config"; cat build/test/$$(basename $$config .toml).log; \
+	done; \
 	echo; echo "== pytest"; cat build/pytest.log; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
@@ -167,9 +178,9 @@ crossings: setup layout $(OSDI)
 
 # TRIM LOT
 # A simulated production lot through the trim procedure. Each part is the
-# macro at tt, 27 C and 1.8 V with vb_core extracted and a mismatch draw of its
-# own (seeds 7001 to 7100). A failed part keeps its row and makes the exit
-# status 1.
+# macro at tt, 27 C and 1.8 V with the drawn leaves extracted and a mismatch
+# draw of its own (seeds 1000007001 to 1000007100). A failed part keeps its row
+# and makes the exit status 1.
 TRIM_LOT_SEED  := 7
 TRIM_LOT_PARTS := 100
 TRIM_LOT_JOBS  ?= 3
@@ -178,7 +189,8 @@ TRIM_LOT_JOBS  ?= 3
 
 trim-lot: setup layout
 	@mkdir -p build
-	@signoff extract $(CONFIG) vb_core > build/trim_lot_extract.log 2>&1 \
+	@signoff extract $(CONFIG) $$(python3 -c 'from virga_trim.lot import EXTRACTED_CELLS; print(*EXTRACTED_CELLS)') \
+	  > build/trim_lot_extract.log 2>&1 \
 	  || { cat build/trim_lot_extract.log; exit 1; }
 	@python3 -m virga_trim lot --parts $(TRIM_LOT_PARTS) --seed $(TRIM_LOT_SEED) --jobs $(TRIM_LOT_JOBS) \
 	  --report build/trim_lot.csv --workdir build/trim_lot > build/trim_lot.log 2>&1; \

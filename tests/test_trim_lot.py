@@ -384,14 +384,22 @@ def test_header_with_a_missing_kit_fails(tmp_path, monkeypatch):
         lot.write_header(tmp_path / "header.spice", 7001)
 
 
-def test_cells_take_the_extracted_core(tmp_path):
-    core = tmp_path / "vb_core.spice"
-    core.write_text("* extracted\n")
-    lines = lot.write_cells(tmp_path / "cells.spice", core).read_text().splitlines()
-    includes = [line.split()[1] for line in lines if line.startswith(".include")]
-    assert includes[0] == str(core)
-    assert [Path(path).name for path in includes[1:]] == [f"{cell}.spice" for cell in lot.SCHEMATIC_CELLS]
-    assert not any(path.endswith("design/vb_core.spice") for path in includes)
+def test_cells_take_the_extracted_leaves(tmp_path):
+    for cell in lot.EXTRACTED_CELLS:
+        (tmp_path / f"{cell}.spice").write_text("* extracted\n")
+    lines = lot.write_cells(tmp_path / "cells.spice", tmp_path).read_text().splitlines()
+    includes = [Path(line.split()[1]) for line in lines if line.startswith(".include")]
+    extracted = [path for path in includes if path.parent == tmp_path.resolve()]
+    assert [path.stem for path in extracted] == list(lot.EXTRACTED_CELLS)
+    assert [path.stem for path in includes if path not in extracted] == list(lot.SCHEMATIC_CELLS)
+    assert all(path.parent == ROOT / "design" for path in includes if path not in extracted)
+    assert sorted([*lot.EXTRACTED_CELLS, *lot.SCHEMATIC_CELLS]) == sorted(
+        ["vb_core", "vb_pmirror", "vb_cascode_bias", "vb_startup", "vb_output_mirror", "vb_trim_switch"])
+
+
+def test_cells_without_an_extracted_leaf_fail(tmp_path):
+    with pytest.raises(SimulationError, match="missing extracted leaf"):
+        lot.write_cells(tmp_path / "cells.spice", tmp_path / "empty")
 
 
 def test_spiceinit_selects_the_kit_mode(tmp_path):
@@ -403,17 +411,17 @@ def test_spiceinit_selects_the_kit_mode(tmp_path):
 # COMMAND
 
 
-def test_lot_without_the_extracted_core_fails_every_part(tmp_path, capsys):
+def test_lot_without_the_extracted_leaves_fails_every_part(tmp_path, capsys):
     report = tmp_path / "lot.csv"
     report.write_text("stale\n")
     arguments = ["--parts", "3", "--jobs", "2", "--report", str(report), "--workdir", str(tmp_path / "parts")]
-    status = lot.main([*arguments, "--core", str(tmp_path / "no_core.spice")])
+    status = lot.main([*arguments, "--extracted", str(tmp_path / "no_leaves")])
 
     assert status == 1
     rows = read_back(report)
     assert [row["part"] for row in rows] == ["1", "2", "3"]
     assert [row["seed"] for row in rows] == ["1000007001", "1000007002", "1000007003"]
-    assert all(row["result"] == "fail" and "missing extracted core" in row["reason"] for row in rows)
+    assert all(row["result"] == "fail" and "missing extracted leaf" in row["reason"] for row in rows)
     assert "parts 3, passed 0, failed 3" in capsys.readouterr().out
 
 
@@ -462,10 +470,10 @@ def test_tester_reads_known_resistors(tmp_path):
 
 @pytest.mark.slow
 def test_short_simulated_lot(tmp_path):
-    # The core is extracted into the test's own folder, because a clean clone has
-    # no build/extracted and signoff run may be extracting beside this test.
+    # The leaves are extracted into the test's own folder, because a clean clone
+    # has no build/extracted and signoff run may be extracting beside this test.
     extract = subprocess.run(
-        ["signoff", "extract", "signoff/virga_bias.toml", "vb_core",
+        ["signoff", "extract", "signoff/virga_bias.toml", *lot.EXTRACTED_CELLS,
          "--to", str(tmp_path / "extracted"), "--out", str(tmp_path / "extract")],
         cwd=ROOT,
         capture_output=True,
@@ -477,7 +485,7 @@ def test_short_simulated_lot(tmp_path):
     run = subprocess.run(
         [sys.executable, "-m", "virga_trim", "lot", "--parts", "2", "--jobs", "2",
          "--report", str(report), "--workdir", str(tmp_path / "parts"),
-         "--core", str(tmp_path / "extracted" / "vb_core.spice")],
+         "--extracted", str(tmp_path / "extracted")],
         cwd=ROOT,
         capture_output=True,
         text=True,

@@ -56,7 +56,8 @@ LOT_SEEDS = 999_999
 SIGNOFF_SEED_CEILING = 1_000_000_000
 DEFAULT_REPORT = ROOT / "build" / "trim_lot.csv"
 DEFAULT_WORKDIR = ROOT / "build" / "trim_lot"
-DEFAULT_CORE = ROOT / "build" / "extracted" / "vb_core.spice"
+DEFAULT_EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED_CELLS = ("vb_core",)
 SCHEMATIC_CELLS = ("vb_pmirror", "vb_cascode_bias", "vb_startup", "vb_output_mirror", "vb_trim_switch")
 
 MODEL_FILES = (
@@ -140,11 +141,14 @@ def write_spiceinit(folder):
     return path
 
 
-def write_cells(path, core=DEFAULT_CORE):
-    core = Path(core).resolve()
-    if not core.is_file():
-        raise SimulationError(f"missing extracted core {core} (signoff extract signoff/virga_bias.toml vb_core)")
-    lines = ["* vb_core extracted, the other leaves as schematics", f".include {core}"]
+def write_cells(path, extracted=DEFAULT_EXTRACTED):
+    extracted = Path(extracted).resolve()
+    lines = [f"* extracted: {' '.join(EXTRACTED_CELLS)}; schematic: {' '.join(SCHEMATIC_CELLS) or 'none'}"]
+    for cell in EXTRACTED_CELLS:
+        netlist = extracted / f"{cell}.spice"
+        if not netlist.is_file():
+            raise SimulationError(f"missing extracted leaf {netlist} (signoff extract signoff/virga_bias.toml {cell})")
+        lines.append(f".include {netlist}")
     for cell in SCHEMATIC_CELLS:
         schematic = ROOT / "design" / f"{cell}.spice"
         if not schematic.is_file():
@@ -157,26 +161,26 @@ def write_cells(path, core=DEFAULT_CORE):
 class SimulatedPart(Part):
     """The macro at 27 C and 1.8 V under the kit's tt mismatch models, with its own seed."""
 
-    def __init__(self, number, seed, workdir, core=DEFAULT_CORE):
+    def __init__(self, number, seed, workdir, extracted=DEFAULT_EXTRACTED):
         self.number = number
         self.seed = seed
         self.workdir = Path(workdir)
-        self.core = core
+        self.extracted = extracted
 
     @contextmanager
     def instrument(self):
         self.workdir.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.workdir)
         header = write_header(self.workdir / "header.spice", self.seed)
-        cells = write_cells(self.workdir / "cells.spice", self.core)
+        cells = write_cells(self.workdir / "cells.spice", self.extracted)
         with BenchCircuit(header, cells, self.workdir, "trim.sp") as circuit:
             circuit.power_up(NOMINAL_CODE, TRIM_TEMPERATURE, TRIM_SUPPLY, TRIM_HORIZON)
             yield NgspiceInstrument(circuit)
 
 
-def simulated_lot(parts, lot_seed, workdir, core=DEFAULT_CORE):
+def simulated_lot(parts, lot_seed, workdir, extracted=DEFAULT_EXTRACTED):
     return [
-        SimulatedPart(number, part_seed(lot_seed, number), Path(workdir) / f"part_{number:03d}", core)
+        SimulatedPart(number, part_seed(lot_seed, number), Path(workdir) / f"part_{number:03d}", extracted)
         for number in range(1, parts + 1)
     ]
 
@@ -388,7 +392,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--report", type=Path, default=DEFAULT_REPORT)
     parser.add_argument("--workdir", type=Path, default=DEFAULT_WORKDIR)
-    parser.add_argument("--core", type=Path, default=DEFAULT_CORE)
+    parser.add_argument("--extracted", type=Path, default=DEFAULT_EXTRACTED, help="folder of the extracted leaves")
     arguments = parser.parse_args(argv)
 
     if not 1 <= arguments.parts <= PARTS_PER_LOT:
@@ -401,7 +405,7 @@ def main(argv=None):
     # A report left by an earlier lot must not pass for this one.
     arguments.report.unlink(missing_ok=True)
 
-    parts = simulated_lot(arguments.parts, arguments.seed, arguments.workdir, arguments.core)
+    parts = simulated_lot(arguments.parts, arguments.seed, arguments.workdir, arguments.extracted)
     rows = run_lot(parts, arguments.jobs, progress_line)
     write_report(arguments.report, rows)
 
