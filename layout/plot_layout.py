@@ -1,33 +1,54 @@
 import os
 import sys
+import tempfile
 
+import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 1200
+GAP = 10.0  # um between leaves placed side by side
 
 
-def render(gds, png):
+def combine(paths, target):
+    layout = db.Layout()
+    top = layout.create_cell("leaves")
+    x = 0.0
+    for path in paths:
+        if not os.path.isfile(path):
+            raise SystemExit(f"no layout: {path}")
+        part = db.Layout()
+        part.read(path)
+        cell = layout.create_cell(part.top_cell().name)
+        cell.copy_tree(part.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP
+    layout.write(target)
+
+
+def render(paths, png):
     layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                           "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if not os.path.isfile(gds):
-        raise SystemExit(f"no layout: {gds}")
     if not os.path.isfile(layers):
         raise SystemExit(f"no layer properties: {layers}")
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(gds, True)
-    view.load_layer_props(layers)
-    view.max_hier()
+    with tempfile.TemporaryDirectory() as folder:
+        gds = os.path.join(folder, "leaves.gds")
+        combine(paths, gds)
+        view = lay.LayoutView()
+        view.set_config("background-color", "#ffffff")
+        view.set_config("grid-visible", "false")
+        view.load_layout(gds, True)
+        view.load_layer_props(layers)
+        view.max_hier()
 
-    bbox = view.active_cellview().cell.dbbox()
-    view.zoom_box(bbox.enlarged(0.5, 0.5))
-    height = int(WIDTH * (bbox.height() + 1) / (bbox.width() + 1))
-    view.get_pixels(WIDTH, height).write_png(png)
+        bbox = view.active_cellview().cell.dbbox()
+        view.zoom_box(bbox.enlarged(0.5, 0.5))
+        height = int(WIDTH * (bbox.height() + 1) / (bbox.width() + 1))
+        view.get_pixels(WIDTH, height).write_png(png)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_layout.py LAYOUT.gds IMAGE.png")
-    render(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: plot_layout.py LAYOUT.gds [LAYOUT.gds ...] IMAGE.png")
+    render(sys.argv[1:-1], sys.argv[-1])
