@@ -9,10 +9,10 @@ FIXED_UNITS = 29
 BITS = 5
 
 # unit sizes in um
-MIRROR_W, MIRROR_L = 2, 3
+MIRROR_W, MIRROR_L = 4, 6
 CASCODE_W, CASCODE_L = 2, 1.5
 
-MIRROR_NOTE = "mirror unit, 2/3 sits mid-bin and sets the matching"
+MIRROR_NOTE = "mirror unit, 4/6 mid-bin, its gate area sets the A to B match"
 CASCODE_NOTE = "cascode, short gate keeps the NC load small"
 
 
