@@ -151,8 +151,8 @@ layout:
 	done; \
 	exit $$status
 
-# Six leaves side by side, in the order of the list, and the core alone.
-PNG_LEAVES := vb_core vb_output_mirror vb_pmirror vb_startup vb_cascode_bias vb_trim_switch
+# The six leaves in rows, in the order of the list, and the core alone.
+PNG_LEAVES := vb_output_mirror vb_core vb_pmirror vb_startup vb_cascode_bias vb_trim_switch
 
 layout-png: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/layout/vb_core.gds doc/vb_core_layout.png

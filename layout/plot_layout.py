@@ -10,9 +10,11 @@ GAP = 10.0  # um between leaves placed side by side
 
 
 def combine(paths, target):
+    # Leaves go left to right in rows no wider than the widest leaf, the first
+    # row on top.
     layout = db.Layout()
     top = layout.create_cell("leaves")
-    x = 0.0
+    cells = []
     for path in paths:
         if not os.path.isfile(path):
             raise SystemExit(f"no layout: {path}")
@@ -20,9 +22,25 @@ def combine(paths, target):
         part.read(path)
         cell = layout.create_cell(part.top_cell().name)
         cell.copy_tree(part.top_cell())
-        box = cell.dbbox()
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + GAP
+        cells.append(cell)
+
+    limit = max(cell.dbbox().width() for cell in cells)
+    rows = [[]]
+    for cell in cells:
+        width = sum(other.dbbox().width() + GAP for other in rows[-1]) + cell.dbbox().width()
+        if rows[-1] and width > limit:
+            rows.append([])
+        rows[-1].append(cell)
+
+    y = 0.0
+    for row in rows:
+        height = max(cell.dbbox().height() for cell in row)
+        x = 0.0
+        for cell in row:
+            box = cell.dbbox()
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, y - height - box.bottom)))
+            x += box.width() + GAP
+        y -= height + GAP
     layout.write(target)
 
 
