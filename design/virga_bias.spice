@@ -11,24 +11,26 @@ XSU   VDD VSS PG PC NR NG vb_startup
 XOM   VSS IIN NC CG4 CG3 CG2 CG1 CG0 IOUTA IOUTB vb_output_mirror
 XTS   VDD VSS NC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CG4 CG3 CG2 CG1 CG0 vb_trim_switch
 
-* WIRE LOADS
-* vb_core is drawn, and its extraction carries the wiring inside it. The loads
-* on D2, N1, NR and NG stand for the routes from the core to the other blocks.
+* ROUTES BETWEEN BLOCKS
+* Every leaf is drawn, and its extraction carries the wiring inside it. These
+* loads stand for the routes between the leaves until the top is drawn: about
+* 0.1 fF/um of metal2, 200 um for the nets that reach three or four leaves and
+* 50 to 100 um for the others.
 CPG  PG  VSS 20f
 CD2  D2  VSS 5f
 CPC  PC  VSS 20f
 CN1  N1  VSS 10f
 CNR  NR  VSS 10f
 CNG  NG  VSS 10f
-CIIN IIN VSS 100f $ gate line along the unit array
-CNC  NC  VSS 100f $ cascode line along the unit array
-CCG4 CG4 VSS 40f
-CCG3 CG3 VSS 40f
-CCG2 CG2 VSS 40f
-CCG1 CG1 VSS 40f
-CCG0 CG0 VSS 40f
-COA  IOUTA VSS 50f
-COB  IOUTB VSS 50f
+CIIN IIN VSS 10f
+CNC  NC  VSS 20f
+CCG4 CG4 VSS 5f
+CCG3 CG3 VSS 5f
+CCG2 CG2 VSS 5f
+CCG1 CG1 VSS 5f
+CCG0 CG0 VSS 5f
+COA  IOUTA VSS 10f
+COB  IOUTB VSS 10f
 .ends virga_bias_open
 
 * MACRO
