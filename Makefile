@@ -1,6 +1,6 @@
 CONFIG  := signoff/virga_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc trimdac trim drift line compliance iq startup loop model
+BENCHES := dc trimdac trim drift line compliance iq startup interrupt loop model
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -78,7 +78,7 @@ MISMATCH_JOBS        ?= $(shell nproc)
 TRIM_SAMPLES         ?= 200
 STARTUP_SAMPLES      ?= 30
 MISMATCH_TRIM_ROWS   := trim_a,trim_b
-MISMATCH_STARTUP_ROWS := startup_fast_mismatch,startup_slow_mismatch,startup_settled_low_mismatch,startup_settled_high_mismatch,startup_branch_mismatch
+MISMATCH_STARTUP_ROWS := startup_fast_mismatch,startup_slow_mismatch,startup_settled_low_mismatch,startup_settled_high_mismatch,startup_off_drop_mismatch,startup_kick_level_mismatch,interrupt_low_mismatch,interrupt_high_mismatch
 
 .PHONY: mismatch mismatch-trim mismatch-startup mismatch-summary
 
@@ -99,7 +99,7 @@ mismatch-trim: setup layout $(OSDI)
 
 mismatch-startup: setup layout $(OSDI)
 	@mkdir -p $(MISMATCH)
-	@signoff sim $(MISMATCH_CONFIG) startup --corner ss,ff --samples $(STARTUP_SAMPLES) --seed $(MISMATCH_SEED) \
+	@signoff sim $(MISMATCH_CONFIG) startup interrupt --corner ss,ff --samples $(STARTUP_SAMPLES) --seed $(MISMATCH_SEED) \
 	  -j $(MISMATCH_JOBS) --out $(MISMATCH)/startup > $(MISMATCH)/startup.log 2>&1; \
 	status=$$?; cat $(MISMATCH)/startup.log; exit $$status
 
@@ -166,7 +166,7 @@ layout-png: layout
 # row or a failed run. The log stays in build/crossings.log.
 CROSSINGS_CONFIG  := signoff/crossings/virga_bias_crossings.toml
 CROSSINGS_OUT     := build/signoff/virga_bias_crossings
-CROSSINGS_BENCHES := dc line startup loop
+CROSSINGS_BENCHES := dc line startup interrupt loop
 CROSSINGS_JOBS    ?= 3
 
 .PHONY: crossings
@@ -207,7 +207,7 @@ trim-lot: setup layout
 # are still made, but the script stops on any file that a failed bench did not
 # write.
 DATASHEET         := build/datasheet/signoff
-DATASHEET_BENCHES := dc trimdac line compliance iq startup loop trim drift model
+DATASHEET_BENCHES := dc trimdac line compliance iq startup interrupt loop trim drift model
 DATASHEET_JOBS    ?= $(shell nproc)
 
 .PHONY: datasheet

@@ -41,22 +41,25 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-* vb_startup stays schematic, so the start-up branch is read from its own
-* devices. It draws from VDD through the pull-up XU, the clamp XCP and the latch
-* copy XM only, and the sum of their channel currents is saved as branch.
+* START-UP BLOCK STATE
+* Read through the nets OFF and S, which are labelled in the drawing and keep
+* their names in its extraction. OFF within 50 mV of VDD and S within 50 mV of
+* VSS leave the pull-up and the kick at leakage.
 
 * FAST RAMP
-save v(vdds) i(vma) i(vmb) @m.xdut.xopen.xsu.xu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xopen.xsu.xcp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xopen.xsu.xm.msky130_fd_pr__pfet_01v8[id]
+save v(vdds) v(vdd) i(vma) i(vmb) v(xdut.xopen.xsu.off) v(xdut.xopen.xsu.s)
 tran 1u 1.06m
-let branch = @m.xdut.xopen.xsu.xu.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xopen.xsu.xcp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xopen.xsu.xm.msky130_fd_pr__pfet_01v8[id]
-wrdata startup_fast.txt v(vdds) i(vma) i(vmb) branch
+let off_drop = v(vdd) - v(xdut.xopen.xsu.off)
+let kick = v(xdut.xopen.xsu.s)
+wrdata startup_fast.txt v(vdds) i(vma) i(vmb) off_drop kick
 
 * SLOW RAMP
 alterparam ramp=1m
 reset
-save v(vdds) i(vma) i(vmb) @m.xdut.xopen.xsu.xu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xopen.xsu.xcp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xopen.xsu.xm.msky130_fd_pr__pfet_01v8[id]
+save v(vdds) v(vdd) i(vma) i(vmb) v(xdut.xopen.xsu.off) v(xdut.xopen.xsu.s)
 tran 1u 2.05m
-let branch = @m.xdut.xopen.xsu.xu.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xopen.xsu.xcp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xopen.xsu.xm.msky130_fd_pr__pfet_01v8[id]
-wrdata startup_slow.txt v(vdds) i(vma) i(vmb) branch
+let off_drop = v(vdd) - v(xdut.xopen.xsu.off)
+let kick = v(xdut.xopen.xsu.s)
+wrdata startup_slow.txt v(vdds) i(vma) i(vmb) off_drop kick
 .endc
 .end

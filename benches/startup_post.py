@@ -5,7 +5,7 @@ import sys
 from virga_trim.measure import window_average
 from waveform import read_waveforms
 
-COLUMNS = ("v(vdds)", "i(vma)", "i(vmb)", "branch")
+COLUMNS = ("v(vdds)", "i(vma)", "i(vmb)", "off_drop", "kick")
 RAMPS = (("fast", "startup_fast.txt"), ("slow", "startup_slow.txt"))
 
 SUPPLY_TRIGGER = 1.62      # V, lowest supply of the specification
@@ -78,33 +78,38 @@ def peak_current(waveforms):
     return max(waveforms["i(vma)"][after].max(), waveforms["i(vmb)"][after].max())
 
 
-def branch_current(waveforms):
-    """Start-up branch current from VDD, averaged over the settled window."""
+def settled_level(waveforms, name):
+    """A start-up block level, averaged over the settled window."""
     _, settled_at = ramp_moments(waveforms)
-    return window_average(waveforms["time"], waveforms["branch"],
+    return window_average(waveforms["time"], waveforms[name],
                           settled_at - SETTLED_WINDOW / 2, settled_at + SETTLED_WINDOW / 2)
 
 
 def startup_figures(directory):
     times = {}
     peaks = {}
-    branches = {}
+    drops = {}
+    kicks = {}
     settled = []
     for ramp, name in RAMPS:
         waveforms = read_waveforms(os.path.join(directory, name), COLUMNS)
         times[ramp], values = ramp_figures(waveforms)
         settled.extend(values)
         peaks[ramp] = peak_current(waveforms)
-        branches[ramp] = branch_current(waveforms)
+        drops[ramp] = settled_level(waveforms, "off_drop")
+        kicks[ramp] = settled_level(waveforms, "kick")
 
     figures = {f"{ramp}_us": value for ramp, value in times.items()}
     figures["settled_low_na"] = min(settled) * 1e9
     figures["settled_high_na"] = max(settled) * 1e9
     for ramp, value in peaks.items():
         figures[f"peak_{ramp}_na"] = value * 1e9
-    for ramp, value in branches.items():
-        figures[f"branch_{ramp}_na"] = value * 1e9
-    figures["branch_na"] = max(branches.values()) * 1e9
+    for ramp, value in drops.items():
+        figures[f"off_drop_{ramp}_v"] = value
+    figures["off_drop_v"] = max(drops.values())
+    for ramp, value in kicks.items():
+        figures[f"kick_{ramp}_v"] = value
+    figures["kick_v"] = max(kicks.values())
     return figures
 
 

@@ -40,14 +40,23 @@ XS3 s3 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.
 * mirror unit. The copy wins once the core current has grown well past the
 * kick, or as soon as the sense has drained S, and then OFF snaps to VDD, which
 * turns the pull-up off and leaves S at VSS.
-XM OFF PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror unit, no cascode
-XD OFF S  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one diode unit
+* The copy passes through a cascode on PC, as every branch of the mirror does.
+* After a supply interruption of a few microseconds PC can return near VDD with
+* PG near 0.2 V, and an uncascoded copy read that dead core as running and
+* kept the kick off for good.
+XM  copy PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror unit
+XMC OFF  PC copy VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror cascode
+XD  OFF  S  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one diode unit
 
 * POWER-ON STATE
 * The pull-up gate couples OFF towards VDD on a fast ramp, and with OFF high and
 * the core off the latch held its off state for more than 1 ms. While the core
-* is off PC is near VDD and NR near VSS, so this device holds OFF at NR. In
+* is off PC is near VDD and NR lower, so this device holds OFF at NR. In
 * operation PC - NR is at most 0.22 V (ff) and it only leaks.
-XI OFF PC NR VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* After a supply dip the core can creep at a few percent with PC still high
+* and NR near 0.55 V. A 0.75/10 device then left OFF 0.15 V above NR against
+* the copy, the kick never fired, and the core took 0.75 ms to creep back (ss,
+* dip to 0.3 V).
+XI OFF PC NR VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the clamp diode
 
 .ends vb_startup

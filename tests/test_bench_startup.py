@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import startup_post  # noqa: E402
 
-HEADER = " time v(vdds) i(vma) i(vmb) branch\n"
+HEADER = " time v(vdds) i(vma) i(vmb) off_drop kick\n"
 STEP = 0.1e-6
 
 
@@ -19,10 +19,10 @@ def leak(value):
     return lambda time: np.full_like(time, value)
 
 
-def write_record(path, ramp, vdd, output_a, output_b, branch=leak(5e-12)):
+def write_record(path, ramp, vdd, output_a, output_b, off_drop=leak(12e-6), kick=leak(1.5e-6)):
     time = np.arange(0, ramp + 1.05e-3 + STEP / 2, STEP)
     supply = np.minimum(time / ramp, 1.0) * vdd
-    rows = np.column_stack((time, supply, output_a(time), output_b(time), branch(time)))
+    rows = np.column_stack((time, supply, output_a(time), output_b(time), off_drop(time), kick(time)))
     with open(path, "w") as handle:
         handle.write(HEADER)
         np.savetxt(handle, rows, fmt="%.15e")
@@ -40,10 +40,9 @@ def spike(base, at, width, height):
     return lambda time: base(time) + np.where(abs(time - at) < width / 2, height, 0.0)
 
 
-def write_both(directory, fast_a, fast_b, slow_a, slow_b, vdd=1.8,
-               fast_branch=leak(5e-12), slow_branch=leak(5e-12)):
-    write_record(directory / "startup_fast.txt", 10e-6, vdd, fast_a, fast_b, fast_branch)
-    write_record(directory / "startup_slow.txt", 1e-3, vdd, slow_a, slow_b, slow_branch)
+def write_both(directory, fast_a, fast_b, slow_a, slow_b, vdd=1.8, fast_levels=(), slow_levels=()):
+    write_record(directory / "startup_fast.txt", 10e-6, vdd, fast_a, fast_b, *fast_levels)
+    write_record(directory / "startup_slow.txt", 1e-3, vdd, slow_a, slow_b, *slow_levels)
 
 
 def write_steps(directory):
@@ -183,53 +182,69 @@ def test_higher_pin_sets_peak(tmp_path, swap):
     assert figures["peak_slow_na"] == pytest.approx(160, rel=0.01)
 
 
-# START-UP BRANCH
+# START-UP BLOCK STATE
 
-def test_branch_read_in_settled_window(tmp_path):
-    # 300 nA during the kick, 3 nA until 0.9 ms after the ramp, then 1.5 nA
-    def branch(ramp):
-        return lambda time: np.where(time < ramp + 50e-6, 300e-9,
-                                     np.where(time < ramp + 0.9e-3, 3e-9, 1.5e-9))
+def test_levels_read_in_settled_window(tmp_path):
+    # OFF 1.2 V below VDD and S at 0.6 V during the kick, then 30 mV and 20 mV
+    # until 0.9 ms after the ramp, then 4 mV and 2 mV
+    def level(ramp, kick, early, late):
+        return lambda time: np.where(time < ramp + 50e-6, kick,
+                                     np.where(time < ramp + 0.9e-3, early, late))
     step = first_order(100e-9, 20e-6, 10e-6)
     late = first_order(100e-9, 1.2e-3, 10e-6)
-    write_both(tmp_path, step, step, late, late, fast_branch=branch(10e-6), slow_branch=branch(1e-3))
+    write_both(tmp_path, step, step, late, late,
+               fast_levels=(level(10e-6, 1.2, 0.03, 0.004), level(10e-6, 0.6, 0.02, 0.002)),
+               slow_levels=(level(1e-3, 1.2, 0.03, 0.004), level(1e-3, 0.6, 0.02, 0.002)))
     figures = startup_post.startup_figures(tmp_path)
-    assert figures["branch_fast_na"] == pytest.approx(1.5, rel=1e-6)
-    assert figures["branch_slow_na"] == pytest.approx(1.5, rel=1e-6)
-    assert figures["branch_na"] == pytest.approx(1.5, rel=1e-6)
+    for ramp in ("fast", "slow"):
+        assert figures[f"off_drop_{ramp}_v"] == pytest.approx(0.004, rel=1e-6)
+        assert figures[f"kick_{ramp}_v"] == pytest.approx(0.002, rel=1e-6)
+    assert figures["off_drop_v"] == pytest.approx(0.004, rel=1e-6)
+    assert figures["kick_v"] == pytest.approx(0.002, rel=1e-6)
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_larger_branch_wins(tmp_path, swap):
+def test_larger_level_wins(tmp_path, swap):
     step = first_order(100e-9, 20e-6, 10e-6)
     late = first_order(100e-9, 1.2e-3, 10e-6)
-    small, large = leak(0.4e-9), leak(15e-9)
-    if swap:
-        write_both(tmp_path, step, step, late, late, fast_branch=large, slow_branch=small)
-    else:
-        write_both(tmp_path, step, step, late, late, fast_branch=small, slow_branch=large)
+    small = (leak(0.001), leak(0.0005))
+    large = (leak(0.3), leak(0.45))
+    fast, slow = (large, small) if swap else (small, large)
+    write_both(tmp_path, step, step, late, late, fast_levels=fast, slow_levels=slow)
     figures = startup_post.startup_figures(tmp_path)
-    assert figures["branch_fast_na"] == pytest.approx(15 if swap else 0.4, rel=1e-6)
-    assert figures["branch_slow_na"] == pytest.approx(0.4 if swap else 15, rel=1e-6)
-    assert figures["branch_na"] == pytest.approx(15, rel=1e-6)
+    assert figures["off_drop_fast_v"] == pytest.approx(0.3 if swap else 0.001, rel=1e-6)
+    assert figures["off_drop_slow_v"] == pytest.approx(0.001 if swap else 0.3, rel=1e-6)
+    assert figures["off_drop_v"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["kick_fast_v"] == pytest.approx(0.45 if swap else 0.0005, rel=1e-6)
+    assert figures["kick_slow_v"] == pytest.approx(0.0005 if swap else 0.45, rel=1e-6)
+    assert figures["kick_v"] == pytest.approx(0.45, rel=1e-6)
 
 
-def test_missing_branch_column_fails(tmp_path):
+def test_off_above_supply_reads_negative(tmp_path):
+    # OFF above VDD gives a negative drop, and the higher one still wins
+    step = first_order(100e-9, 20e-6, 10e-6)
+    late = first_order(100e-9, 1.2e-3, 10e-6)
+    write_both(tmp_path, step, step, late, late, fast_levels=(leak(-0.002), leak(0.001)),
+               slow_levels=(leak(-0.003), leak(0.001)))
+    assert startup_post.startup_figures(tmp_path)["off_drop_v"] == pytest.approx(-0.002, rel=1e-6)
+
+
+def test_missing_level_column_fails(tmp_path):
     write_steps(tmp_path)
     path = tmp_path / "startup_fast.txt"
     lines = path.read_text().splitlines()
-    trimmed = [" ".join(line.split()[:4]) for line in lines]
+    trimmed = [" ".join(line.split()[:5]) for line in lines]
     path.write_text("\n".join(trimmed) + "\n")
     with pytest.raises(ValueError):
         startup_post.startup_figures(tmp_path)
 
 
-def test_garbled_branch_fails(tmp_path):
+def test_garbled_level_fails(tmp_path):
     write_steps(tmp_path)
     path = tmp_path / "startup_slow.txt"
     lines = path.read_text().splitlines()
     fields = lines[20000].split()
-    fields[4] = "nan"
+    fields[5] = "nan"
     lines[20000] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
@@ -279,7 +294,8 @@ def test_script_prints_figures_and_fails_without_data(tmp_path):
                             capture_output=True, text=True, check=True)
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["fast_us", "slow_us", "settled_low_na", "settled_high_na", "peak_fast_na",
-                     "peak_slow_na", "branch_fast_na", "branch_slow_na", "branch_na"]
+                     "peak_slow_na", "off_drop_fast_v", "off_drop_slow_v", "off_drop_v",
+                     "kick_fast_v", "kick_slow_v", "kick_v"]
 
     empty = tmp_path / "empty"
     empty.mkdir()

@@ -172,7 +172,7 @@ def test_compliance_known(tmp_path):
 
 def test_startup_time_counts_from_the_lowest_supply(tmp_path):
     # a 10 us ramp to 1.8 V passes 1.62 V at 9 us
-    rows = [[0.0, 0.0, 0.0, 0.0, 0.0], [10e-6, 1.8, 50e-9, 49e-9, 1e-12], [20e-6, 1.8, 100e-9, 99e-9, 1e-12]]
+    rows = [[0.0, 0.0, 0.0, 0.0, 0.0, 0.0], [10e-6, 1.8, 50e-9, 49e-9, 1e-5, 1e-6], [20e-6, 1.8, 100e-9, 99e-9, 1e-5, 1e-6]]
     write_waveforms(tmp_path / "startup_fast.txt", ("time", *data.startup_post.COLUMNS), rows)
     record = data.read_startup(tmp_path, "fast")
     assert list(record["time_us"]) == pytest.approx([-9.0, 1.0, 11.0])
@@ -192,7 +192,7 @@ def test_garbled_record_fails(tmp_path, name, reader):
 
 
 def test_startup_record_that_never_reaches_the_supply_fails(tmp_path):
-    rows = [[0.0, 0.0, 0.0, 0.0, 0.0], [10e-6, 1.2, 50e-9, 49e-9, 1e-12]]
+    rows = [[0.0, 0.0, 0.0, 0.0, 0.0, 0.0], [10e-6, 1.2, 50e-9, 49e-9, 1e-5, 1e-6]]
     write_waveforms(tmp_path / "startup_fast.txt", ("time", *data.startup_post.COLUMNS), rows)
     with pytest.raises(data.DataError, match="startup_fast.txt: the supply ends"):
         data.read_startup(tmp_path, "fast")
@@ -217,7 +217,7 @@ def startup_rows(ramp, vdd=1.8):
     time = np.arange(0, ramp + 1.2e-3, 1e-6)
     supply = np.minimum(time / ramp, 1.0) * vdd
     output = np.where(time > ramp, 100e-9 * (1 + 0.4 * np.exp(-(time - ramp) / 20e-6)), 0.0)
-    return np.column_stack((time, supply, output, output * 0.99, np.full_like(time, 1e-12)))
+    return np.column_stack((time, supply, output, output * 0.99, np.full_like(time, 1e-5), np.full_like(time, 1e-6)))
 
 
 def test_script_writes_every_plot_and_the_table(tmp_path):
