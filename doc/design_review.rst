@@ -218,3 +218,74 @@ changed:
        takes the margin. ``make mismatch`` on the extracted core gave a sigma
        of 1.04 to 1.11 % and a worst of -3.23 % over 600 held-out samples.
      - trim_b; doc/mismatch.rst
+
+Review of the signed-off macro and of the drawn macro's plan
+------------------------------------------------------------
+
+A third review ran the signed-off macro (vb_core extracted, the other leaves
+schematic) on cases that no bench held, and read the plan for drawing the
+remaining leaves. Its findings on the drawn macro are below; its finding on the
+power-down mode belongs to that mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 5 30 25
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - At ss a supply interruption to 0 V of 2 or 10 us left both outputs at
+       about 0.005 times their value for good. NR and NG kept about 0.6 V, PC
+       came back near VDD and held every pfet cascode off, PG fell to about
+       0.2 V, and the uncascoded latch copy XM read that as a running core, so
+       the kick never fired (interrupt bench at ss on the landed block).
+     - S
+     - The latch copy passes through its own cascode XMC on PC, and XI is
+       stronger (2/6 um), so a dead or creeping core re-arms the latch. Every
+       case returns to its value 1 ms after the supply is back at tt, ss and
+       ff, with all six leaves extracted; the slowest case, a dip to 0.3 V at
+       ss, is back within 5 % after 474 us (doc/failures.rst).
+     - interrupt_low and interrupt_high at every corner (signoff run);
+       interrupt_low_mismatch and interrupt_high_mismatch, 30 samples at ss
+       and ff (make mismatch); make crossings
+   * - G2
+     - Both planted circuit faults edited schematics only, so once the output
+       mirror and the start-up block were simulated from their drawings the
+       faults would have run on the healthy drawings.
+     - M
+     - bit3_six_units changes design/gen_output_mirror.py and
+       layout/vb_output_mirror.tcl together (two bit-3 units a side drawn as
+       dummies), with the build ``python3 design/gen_output_mirror.py && make
+       layout``. startup_pullup_on_pc changes design/vb_startup.spice and
+       layout/vb_startup.tcl together, with the build ``make layout``.
+     - both [[fault]] entries of signoff/virga_bias.toml in signoff run
+   * - G3
+     - One substrate ring around the output mirror array would leave inner
+       units 17 to 30 um from a tap, against the 15 um of LU.2.
+     - M
+     - A p+ strip on VSS runs under every row of units, 11 um apart, so every
+       n-diffusion of the array is within about 6 um of a tap.
+     - drc of signoff/vb_output_mirror.toml (both decks)
+   * - G4
+     - Four times the output unit area adds about 6 pF to IIN and would put
+       startup_fast near 127 us at ss and 125 us at the ff 1.62 V crossing.
+     - M
+     - IIN is fed by four pfet units (85.7 nA) into 36 input units, and the
+       mirror unit is 4/6 um (four times the area of 2/3 um). startup_fast is
+       at most 56.3 us at tt, ss and ff and 93.4 us at the ff 1.62 V crossing.
+       Output B's trimmed sigma fell from 1.04 to 1.11 % to 0.75 to 0.83 %
+       (make mismatch, 600 samples), against an aim of 0.8 %, which two
+       further sizes did not reach (doc/failures.rst).
+     - make mismatch (trim_b, trim_b_sigma), make crossings (startup_fast)
+   * - G5
+     - The start-up branch figure was read from device currents (@m), which
+       an extraction renumbers.
+     - M
+     - OFF and S are labelled in the drawing, and the startup bench holds
+       VDD - V(OFF) and V(S) at most 50 mV 1 ms after either ramp. The block's
+       own bench gives its current with OFF released (at most 12.9 pA).
+     - startup_off_drop and startup_kick_level at every corner (signoff run);
+       startup_block_branch (signoff run of signoff/vb_startup.toml)

@@ -198,3 +198,149 @@ takes code 11 (vb_core extracted). The lot tool now writes the same
 .spiceinit into every part folder, the slow tests write it into their run
 folders, and a simulated part with seed 1 then reads exactly what the trim
 bench's sample 1 reads.
+
+Latch read a dead core as running
+---------------------------------
+
+At ss a supply that fell to 0 V for 2 or 10 us and came back in 10 us left both
+outputs at 0.005 times their value for good (interrupt bench, ratios 0.0050 and
+0.0046, vb_core extracted, other leaves schematic). NR and NG kept about 0.6 V
+through the interruption, PC came back near VDD and held every pfet cascode
+off, and the M2 ladder pulled PG down to about 0.2 V. The latch copy XM, which
+saw PG and no cascode, read that as a running core and held OFF at VDD, so the
+kick never fired. The copy now passes through its own cascode XMC on PC, as
+every branch of the mirror does, so with PC near VDD it carries nothing, XI
+pulls OFF down to NR and the kick fires.
+
+Cascoded copy alone left a creeping state
+-----------------------------------------
+
+With XMC alone, a dip of the supply to 0.3 V at ss left the core creeping at
+about 2 nA, with PC still high and NR near 0.55 V. XI at 0.75/10 um held OFF
+only 0.15 V above NR against the copy, so the kick never fired, and the
+outputs took 0.78 ms to creep back (interrupt bench at ss, vb_startup
+extracted). XI is now 2/6 um, the size of the clamp diode. At ff PC - NR is
+0.217 V in operation, so XI still only leaks. The same dip now recovers within
+5 % after 474 us at ss with all six leaves extracted, inside the 1 ms of the
+row but the slowest case of the bench. The sense devices still take their gate
+from NR, which keeps its charge through a dip, so the pull-up fighting the
+sense sets this time. A sense from a cascoded copy would shorten it.
+
+Start-up figures lost to the extraction
+---------------------------------------
+
+The startup bench read the start-up block's current from its own devices
+(@m...[id]). An extraction renumbers the devices, so with vb_startup drawn that
+figure could not be read. The bench now reads the labelled nets OFF and S 1 ms
+after either ramp, and the rows hold OFF within 50 mV of VDD and S within
+50 mV of VSS, levels at which the pull-up and the kick only leak. The current
+itself comes from vb_startup's own bench with OFF forced high (9.2, 7.7 and
+12.9 pA at tt, ss and ff, extracted).
+
+Small figures printed in mV
+---------------------------
+
+VDD - V(OFF) and V(S) read about 0.01 mV against a limit of 50 mV, and signoff
+refused them as figures that seemed to lack their unit's prefix. The rows are
+now in V with a limit of 0.05 V. The trim switch's CG error (0.03 mV against
+5 mV) is printed in mV and listed in its bench's as_printed, the tool's own
+setting for a figure printed as it is meant.
+
+Interruption ratios identical under mismatch
+--------------------------------------------
+
+Every mismatch sample of the interrupt bench printed a ratio of exactly 1, and
+signoff refused the mismatch rows because nothing showed that mismatch acted.
+The bench now also prints the lower output before the interruption
+(before_low_na), which moves from sample to sample.
+
+Magic painted over a cell left by an earlier build
+--------------------------------------------------
+
+A leaf built on its own over an earlier build/layout loads the old .mag and
+paints the new drawing on top of it. The output mirror kept its earlier unit
+plan (LVS found NC shorted to four CG lines), the cascode bias kept an old ring
+and the start-up block doubled its labels. make layout empties build/layout
+first, and a leaf script that is run alone deletes its own cells first.
+
+Output mirror risers notched metal1
+-----------------------------------
+
+In the first drawing of the output mirror a 0.26 um via1 pad sat on a 0.23 um
+metal1 riser beside the cascode drain contact, which broke m1.2 (36 errors in
+the KLayout deck, 108 in Magic). The risers are now as wide as the via pad. The
+bottom row of dummy units was also left off the substrate ring (LVS found 316
+devices against 312); a tap strip now runs under every row of units, the
+bottom one included.
+
+Bit lines coupled into the outputs
+----------------------------------
+
+With NC next to IIN and the outputs at the top of the track stack, CG4 coupled
+114 fF into IOUTA, and a code change left a residue at 50 us that raised
+trim_step at tt to 2.416 % (trimdac bench, output mirror extracted, schematic
+2.373 %). With the outputs next to IIN and NC between CG3 and CG4 it reads
+2.390 %.
+
+Output unit area against start-up time
+--------------------------------------
+
+Output B's trimmed sigma is the quantisation of one step (0.69 %) and the A
+against B mismatch of the output units. We tried three mirror units, with IIN
+fed by four pfet units (85.7 nA) into 36 input units. The mismatch part is the
+sigma of ib/ia - 1 over 40 samples of the dc bench at tt (seed 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror unit (um)
+     - Mismatch part
+     - startup_fast at ss
+     - startup_fast at ff, 1.62 V
+   * - 2 / 3 (before)
+     - not run
+     - not run
+     - 86.4 us
+   * - 4 / 6 (kept)
+     - 0.336 % schematic, 0.390 % drawn
+     - 53.7 us schematic, 57.0 us drawn
+     - 92.8 us schematic, 93.4 us drawn
+   * - 4 / 7
+     - 0.331 % schematic
+     - 65.9 us schematic
+     - 95.6 us schematic
+   * - 6 / 6
+     - 0.319 % schematic
+     - 82.4 us schematic
+     - 100.0 us schematic
+
+All three used the same seeds, so the draws are alike and the figures compare
+closely. The mismatch part barely moves with the mirror's area (0.336 % at
+24 um^2, 0.319 % at 36 um^2, where 1/sqrt(area) would give 0.274 %), while
+the start-up time grows with it, and 6/6 misses the start-up aim of 100 us at
+the ff 1.62 V crossing. We kept 4/6. Over make mismatch's 600 samples output B
+then has a sigma of 0.833, 0.833 and 0.752 % at tt, ss and ff against the aim
+of 0.8 %, and output A, which the trim reads, 0.740, 0.756 and 0.725 %. Output
+A's own sigma is the floor that output B cannot go below, so the A against B
+part must fall to about 0.3 % to meet the aim. The area that does not scale
+points at a term other than the mirror's threshold, and the next candidates are
+the cascode (2/1.5 um) and the input side. The aim stays open in
+signoff/pending with its best figure; the specification's limit of 4 % on every
+sample is met with a worst of -2.54 % (doc/mismatch.rst).
+
+Trim-switch bench hid a wrong gate
+----------------------------------
+
+The first trim_switch bench fed the switches of three codes from one NC diode.
+A pass device with its gate on TRIMB pulled that shared NC down by 0.7 mV, and
+the error read against the same NC stayed at 0.5 mV, so the fault passed. Each
+code now has its own switch and its own NC diode, the target comes from an
+unloaded reference diode, and every bit toggles into the code under test.
+
+Cascode bias row blind to a short chain
+---------------------------------------
+
+The cascode bias row holds the V_SD that PC leaves a pfet mirror device. A PC
+diode of three pfets in place of four moves that figure by only 6 to 18 mV,
+less than its spread over the corners, so the row cannot see it. LVS of
+vb_cascode_bias is what catches a chain of the wrong length.

@@ -1,13 +1,80 @@
 Layout
 ======
 
+Every leaf of virga_bias is drawn by its own Magic script in layout/, which
+places cells of the kit's device generators (nfet_01v8 and pfet_01v8) and
+wires them. The scripts share the drawing primitives of layout/primitives.tcl
+(rectangles, vias, labels, a generator call in a cell of its own, the kit's
+guard ring). ``make layout`` empties build/layout and builds every leaf from
+nothing into build/layout/LEAF.mag and LEAF.gds. Nothing that the scripts write
+is committed.
+
+Each leaf has a configuration of kind analog, signoff/LEAF.toml, that holds it
+to zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
+match, a capacitance extraction and one row of its own from a short bench on the
+extracted leaf alone. All six end in SIGNOFF PASS in ``signoff run`` (figures
+below from ``signoff run signoff/LEAF.toml``; rows at tt, ss and ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Devices (LVS)
+     - Wiring (fF)
+     - Own row, limit
+     - tt, ss, ff
+   * - vb_core
+     - 140.5 x 34.1
+     - 221
+     - 379.1
+     - core_balance, 0.95 to 1.05
+     - 0.9972, 0.9770, 1.0252
+   * - vb_output_mirror
+     - 281.9 x 90.4
+     - 312
+     - 1658.8
+     - mirror_copy, 0.985 to 1.015
+     - 1.0016, 1.0016, 1.0020
+   * - vb_pmirror
+     - 124.5 x 16.7
+     - 26
+     - 389.5
+     - copy_error, at most 2 %
+     - 0.0053, 0.0031, 0.0071 %
+   * - vb_startup
+     - 25.3 x 68.2
+     - 21
+     - 133.0
+     - startup_block_branch, at most 2 nA
+     - 0.0092, 0.0077, 0.0129 nA
+   * - vb_cascode_bias
+     - 18.5 x 22.6
+     - 6
+     - 59.3
+     - mirror_headroom, 100 to 300 mV
+     - 167.7, 154.7, 185.5 mV
+   * - vb_trim_switch
+     - 35.5 x 16.2
+     - 20
+     - 65.2
+     - cg_error, at most 5 mV
+     - 0.017, 0.016, 0.029 mV
+
+Dummies drawn with every terminal on one supply are dropped by LVS and are not
+in the schematics. The leaves are not yet placed in a top cell, so the
+routes between them are estimates in design/virga_bias.spice.
+
+.. image:: leaves_layout.png
+
+``make layout-png`` renders doc/leaves_layout.png (layout/plot_layout.py on the
+six GDS files). From the top: vb_output_mirror; vb_core and vb_pmirror;
+vb_startup, vb_cascode_bias and vb_trim_switch.
+
 Core
 ----
 
-vb_core is the only drawn block. layout/vb_core.tcl draws it in Magic from the
-kit's nfet_01v8 generator and writes build/layout/vb_core.mag and
-build/layout/vb_core.gds (``make layout``). Nothing that the script writes is
-committed. The circuit is exactly design/vb_core.spice: 20 ladders of ten
+layout/vb_core.tcl draws the core from the kit's nfet_01v8 generator. The circuit is exactly design/vb_core.spice: 20 ladders of ten
 series devices (W = 4 um, L = 0.75 um), the cascode XC2 of the same size, and
 MR and MR', each ten series devices of W = 1.5 um, L = 13.7 um.
 
@@ -147,7 +214,7 @@ with the part to VSS in brackets):
 
    * - Net
      - Extracted
-     - Estimate in design/virga_bias.spice
+     - Estimate before the core was drawn
    * - N1
      - 79.0 fF (26.2 fF)
      - 30 fF
@@ -161,34 +228,133 @@ with the part to VSS in brackets):
      - 0.8 fF (0.3 fF)
      - 10 fF
 
-Extracted core in the macro
----------------------------
 
-signoff/virga_bias.toml gives vb_core its layout (build/layout/vb_core.gds,
-parasitics "c"), so every bench, the trim and drift commands and every corner
-simulate the extracted core with the other blocks as schematics. The
-estimated wire loads on D2, N1, NR and NG in design/virga_bias.spice now stand
-for the routes between the core and the other blocks only (5 to 10 fF).
+Output mirror
+-------------
 
-The extraction moves the macro very little. The table sets the figures of the
-startup, iq and dc benches from ``signoff sim`` at tt, ss and ff with
-``--schematic`` against the same runs on the extracted core.
+layout/vb_output_mirror.tcl draws 156 units, each a 4/6 um mirror device with
+a 2/1.5 um cascode beside it, as an array of 26 by 6 units inside a ring of
+dummy units (28 by 8 cells, 281.9 by 90.4 um).
+
+- The 36 input units fill the middle of the two centre rows.
+- A and B alternate in every row as a checkerboard. Each group of output A
+  takes cells in pairs placed point-symmetric about the array's centre, and
+  output B is output A mirrored about the vertical axis, so every group has
+  its centroid at the centre.
+- Bit 0 has one unit a side and cannot be placed so. The two bit 0 units sit
+  side by side, half a pitch either side of the centre line and 1.5 rows below
+  the centre. The fixed units and bit 0 together have their centroid at the
+  centre.
+- A p+ strip on VSS runs under every row of units, the rows being 11 um apart,
+  so every n-diffusion lies within about 6 um of a tap (LU.2 asks for 15 um).
+  The strips end on the substrate ring.
+- Metal2 tracks run along every row in a fixed order (IIN over the mirror gate
+  pads, IOUTA, IOUTB, CG0 to CG3, NC, CG4) to metal3 columns at the sides: IIN,
+  NC and the CG lines on the left, the outputs on the right. The outputs lie
+  next to IIN and NC, away from the bit lines, because CG4 beside IOUTA coupled
+  a code change into the output (doc/failures.rst).
+
+Extracted wiring (``signoff extract signoff/vb_output_mirror.toml
+vb_output_mirror``, all couplings summed, the part to VSS in brackets): IIN
+632.8 fF (392.6), NC 403.7 fF (113.5), CG4 269.5 fF (90.0), CG3 213.1 fF (26.5),
+CG2 163.0 fF (22.4), CG1 56.7 fF (11.3), CG0 24.4 fF (4.2), IOUTA 311.0 fF
+(45.3) and IOUTB 273.4 fF (59.2). The estimates that stood for these lines in
+design/virga_bias.spice (100 fF on IIN and NC, 40 fF on each CG line) are gone.
+
+The row mirror_copy (benches/output_mirror.sp) feeds 85.7 nA into IIN from an
+ideal source, biases NC from an nfet diode at 21.4 nA as in the macro, sets
+the CG lines for code 13 and holds both outputs near 0.9 V. It reads each output
+over 42/36 of the input current, and one unit too many or too few moves it by
+2.4 %.
+
+Pfet mirror
+-----------
+
+layout/vb_pmirror.tcl draws one row of 13 pfet units at an 8 um pitch, each a
+mirror device (w = 4, l = 6) above its cascode (w = 4, l = 3), with a dummy unit
+on VDD at each end. The single NC unit takes the centre and the two diode units
+flank it. The other branches are placed symmetric about the centre (IIN at 8
+and 48 um either side, N1 at 24, NR at 32, NG at 40), so every branch has its
+centroid at the centre. PG and PC run on metal2 over the gate metal of their
+rows, the branch outputs on metal2 tracks below the row, and the diode drains
+reach the mirror gates through one metal3 column. One n-well ring on VDD
+surrounds the row. The leaf has no substrate tap of its own, because VSS is not
+one of its ports, so the top must tap the substrate around it.
+
+Extracted wiring: PG 56.5 fF, PC 29.7 fF, N1 10.2 fF, NR 13.4 fF, NG 16.4 fF,
+NC 1.5 fF and IIN 17.1 fF. The row copy_error (benches/pmirror.sp) feeds the
+diode 42.9 nA, holds each branch output at its level in the macro at tt and PC
+at its level at each corner, and reads the worst copy ratio error of a branch
+against the diode branch.
+
+Start-up block
+--------------
+
+layout/vb_startup.tcl stands the 21 devices in one column with their contacts
+at the sides, and the nets run on metal2 tracks beside the column. The nfets sit
+in a substrate ring on VSS. From the bottom they are the four sense units, the
+eight kick diodes with XKC, XD and XKG side by side in the middle of them, then
+XI and the clamp nfet XCN. The kick is the ratio of those units, so they share
+one orientation and one neighbourhood. The four pfets (XU, XCP, XM and XMC) sit
+in their own n-well ring on VDD above. OFF and S are labelled on their tracks,
+so the macro's startup bench reads them in the extracted block, and NG is a
+labelled piece of metal2 with no device, because the block has none on NG.
+
+Extracted wiring, each port to all other nets: PG 9.3 fF, PC 10.9 fF, NR
+18.3 fF, NG 0.25 fF, with OFF at 16.2 fF and S at 35.9 fF. The row
+startup_block_branch (benches/startup_block.sp) starts OFF at VDD, holds PG, PC
+and NR at their running levels and reads the current from VDD.
+
+Cascode bias and trim switch
+----------------------------
+
+layout/vb_cascode_bias.tcl stacks the four l = 14 um pfets of the PC diode in
+an n-well ring, every other device flipped so that each series node is a short
+strap. XNS sits directly on XNC in a substrate ring. Extracted wiring: PC
+15.0 fF, NC 7.7 fF. Its row mirror_headroom (benches/cascode_bias.sp) feeds
+21.4 nA into NC and reads the V_SD that PC leaves a pfet mirror device.
+
+layout/vb_trim_switch.tcl draws one column a bit, bit 4 on the left. The
+inverter pfet sits in its own n-well ring, and the inverter nfet, the pull-down
+and the pass device in a substrate ring. TRIM4 to TRIM0 enter on metal2 at the
+top edge, CG4 to CG0 leave on metal2 at the bottom edge, and VDD, VSS and NC run
+on metal3 rails. Extracted wiring: CG4 to CG0 1.05 to 1.07 fF, NC 4.8 fF, TRIM4
+to TRIM0 5.4 to 5.5 fF. Its row cg_error (benches/trim_switch.sp) sets codes 0,
+13 and 31, each from its own NC diode, and reads the worst CG level against NC
+for a set bit and VSS for a clear bit.
+
+Extracted leaves in the macro
+-----------------------------
+
+signoff/virga_bias.toml gives every leaf its layout key (build/layout/LEAF.gds,
+parasitics "c"), so every bench, the trim, drift and model commands and every
+corner simulate the six extracted leaves. What stays estimated are the routes
+between the leaves, which design/virga_bias.spice carries as loads of 5 to
+20 fF until the top is drawn.
+
+The extraction moves the macro little. The table gives the dc, startup, iq and
+loop benches from ``signoff sim signoff/virga_bias.toml dc startup iq loop
+--corner tt,ss,ff``, on the six extracted leaves and again with
+``--schematic``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at tt, ss, ff
-     - Extracted core
+     - Six leaves extracted
      - Schematic
    * - dc output (nA)
-     - 99.42, 93.23, 107.96
-     - 99.42, 93.23, 108.18
+     - 99.40, 93.23, 107.94
+     - 99.40, 93.23, 108.16
    * - startup_fast (us)
-     - 43.8, 56.7, 30.8
-     - 40.8, 53.3, 28.9
+     - 45.6, 56.3, 51.9
+     - 45.3, 54.2, 52.6
+   * - pin peak, 10 us ramp (nA)
+     - 102.5, 96.7, 107.9
+     - 101.5, 96.0, 108.2
    * - quiescent supply current (nA)
-     - 297.4, 278.6, 323.3
-     - 297.4, 278.6, 324.0
-
-The loop gain reads 0.667, 0.675 and 0.658 at tt, ss and ff on the extracted
-core (``signoff run``), as it did on the schematic.
+     - 339.9, 318.5, 369.4
+     - 339.9, 318.5, 370.3
+   * - loop gain
+     - 0.667, 0.675, 0.658
+     - 0.667, 0.675, 0.658

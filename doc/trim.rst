@@ -59,16 +59,17 @@ read at all, gets its row with the reason, and the lot goes on. The tool then
 prints a summary (parts, passed, failed, code counts, error statistics and the
 worst part of each output) and exits with 1 if any part failed.
 
-===================  ======================================  ================================
-Option               Meaning                                 Default
-===================  ======================================  ================================
-``--parts``          parts in the lot, 1 to 999              100
-``--seed``           lot seed (part k gets 1000 x seed + k)  7
-``--jobs``           parts simulated at once                 1
-``--report``         CSV report                              build/trim_lot.csv
-``--workdir``        folder of the part folders              build/trim_lot
-``--core``           extracted core netlist                  build/extracted/vb_core.spice
-===================  ======================================  ================================
+===================  ==============================================  ====================
+Option               Meaning                                         Default
+===================  ==============================================  ====================
+``--parts``          parts in the lot, 1 to 999                      100
+``--seed``           lot seed, 1 to 999999 (part k gets              7
+                     10^9 + 1000 x seed + k)
+``--jobs``           parts simulated at once                         1
+``--report``         CSV report                                      build/trim_lot.csv
+``--workdir``        folder of the part folders                      build/trim_lot
+``--extracted``      folder of the extracted leaves (LEAF.spice)     build/extracted
+===================  ==============================================  ====================
 
 ===================  ==========================================================
 Column               Content
@@ -97,10 +98,11 @@ Simulated parts
 ---------------
 
 A simulated part is the whole macro at tt, 27 C and 1.8 V in the trim
-testbench of virga_trim/bench.py, with vb_core as its capacitance extraction
-(build/extracted/vb_core.spice, written by ``signoff extract
-signoff/virga_bias.toml vb_core``) and the other five leaves as the schematics
-in design/. The model header is the one that signoff writes for a sampled run:
+testbench of virga_trim/bench.py, with the six leaves as their capacitance
+extractions (build/extracted/LEAF.spice, written by ``signoff extract
+signoff/virga_bias.toml`` with the leaves listed in EXTRACTED_CELLS of
+virga_trim/lot.py). The model header is the one that signoff writes for a
+sampled run:
 
 - the kit's continuous combined models under $PDK_ROOT (default /opt/pdk) with
   MC_MM_SWITCH=1 and the tt parameter files,
@@ -113,14 +115,21 @@ The .spiceinit sets the kit's ngspice mode (``ngbehavior=hsa``), as signoff
 does for its benches. Without it ngspice reads the sky130 models differently
 and the currents move by several percent. With it, a simulated part with seed
 1 reads 111.53 nA at code 16 and takes code 11, exactly as the trim bench's
-sample 1 at tt does in signoff run (both vb_core extracted). Lot seed 7 gives part seeds 7001 to 7100, apart
-from CI's samples (seeds 1 to 30) and from ``make mismatch`` (50001 to
-50200).
+sample 1 at tt does in signoff run (both vb_core extracted, an earlier
+check of the lot tool).
+
+signoff draws sample k of ``--seed S`` with the ngspice seed
+(S mod 100000) x 10000 + k, so every seed it uses lies at or below 10^9 for
+up to 10000 samples a run. Part seeds start above 10^9, so no part of any lot
+shares a draw with CI's samples (seeds 1 to 30), with ``make mismatch``
+(50001 to 50200) or with any other signoff run. Lot seed 7 gives the part seeds
+1000007001 to 1000007100. Before, part k of lot S had the seed 1000 x S + k,
+and lot 50 drew the same samples as ``make mismatch``.
 
 Running a lot
 -------------
 
-``make trim-lot`` extracts the core, then trims 100 parts with lot seed 7 on
+``make trim-lot`` extracts the leaves, then trims 100 parts with lot seed 7 on
 TRIM_LOT_JOBS threads (default 3). It writes build/trim_lot.csv and the log
 build/trim_lot.log, prints the summary, and exits with 1 when a part failed.
 A part takes about 20 s of one core.
