@@ -70,11 +70,12 @@ Hand evaluation against simulation
 
 Solving the three lines together gives I_C = 32.9 nA. The simulated core
 current is 42.6 nA, taken as output A at code 13 times 18/42 from the dc bench
-at tt (99.4 nA). The dc bench also prints the node voltages of the table
+at tt (99.4 nA), because IIN carries four pfet units, twice the core branch,
+into 36 input units. The dc bench also prints the node voltages of the table
 (core_vds_mv 68.9 mV, core_shift_mv 85.3 mV), 2 ms after the supply ramp. The
-simulated column comes from the dc bench at tt in ``signoff run`` with vb_core
-as its extracted layout and the other blocks as schematics; the schematic of
-vb_core gave the same figures to 0.01 mV and 0.01 nA. Most of the gap is V_DS,R. M1 runs at the edge of moderate
+simulated column comes from the dc bench at tt (``signoff sim`` at tt) with the
+six leaves extracted; the schematics gave the same figures to 0.01 mV and
+0.01 nA. Most of the gap is V_DS,R. M1 runs at the edge of moderate
 inversion at 43 nA, so the pair gives 69 mV rather than 54 mV, and with that
 value the same equations give 46.8 nA.
 
@@ -83,4 +84,4 @@ Note that the residual of MR' carries most of the bracket (0.198 V against
 return ratio of the core loop, which the plan's first sizing put at 1 with MR'
 near threshold (design review, R10), and the current stays free of V_TH because
 MR and MR' still see the same threshold. The loop bench reads a return ratio
-of 0.67 at tt (signoff run, vb_core extracted).
+of 0.67 at tt (loop bench, signoff sim at tt, six leaves extracted).

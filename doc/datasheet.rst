@@ -21,14 +21,15 @@ Block diagram
      kick on PG    diode PG, copies                        │      │
      and PC        into every branch                       ▼      │
          │             │  │  │  └──── IIN ────────► vb_output_mirror ──► IOUTA
-         └──PG, PC──►  ▼  ▼  ▼                     18 : 29 + code  ──► IOUTB
+         └──PG, PC──►  ▼  ▼  ▼                     36 : 29 + code  ──► IOUTB
                    vb_core: MR, MR', M1/M2 and               ▲
                    M6/M7 ladders, tail, cascode     CG4..CG0 │
                                                     vb_trim_switch ◄── TRIM4..TRIM0
    VSS ─────────────────────────────────────────────────────────────────┘
 
-vb_core is the drawn block (doc/layout.rst). The other five blocks are
-schematics in design/.
+Every block is drawn (doc/layout.rst). The six drawings are not yet placed in
+a top cell, so the routes between them are estimates in
+design/virga_bias.spice.
 
 Pins
 ----
@@ -99,6 +100,13 @@ every testbench (benches/next_stage.inc). The supply ramps from 0 V in 10 us or
 in 1 ms. The production trim reads output A at code 16 at 27 C and 1.8 V and
 sets one code for both outputs (virga_trim).
 
+The macro recovers from supply interruptions. After the supply falls to 0 V
+for 0.5 to 200 us, or dips to 0.3, 0.6, 1.0 or 1.3 V for 100 us, both outputs
+are back at their values 1 ms after the supply returns (interrupt bench, rows
+interrupt_low and interrupt_high at every corner). The slowest case, a dip to
+0.3 V at ss, is back within 5 % after 474 us (records of the interrupt bench at
+ss, six leaves extracted).
+
 The corners of the characteristics are:
 
 .. list-table::
@@ -139,10 +147,10 @@ mismatch samples at each corner for trim_a and trim_b.
   corner only.
 - Typ is the tt value, or the mean of the 30 tt samples for trim_a and trim_b.
   A row without tt has no Typ.
-- "vb_core extracted" means the capacitance extraction of the drawn core with
-  the other five blocks as schematics. signoff labels these runs "schematic",
-  because not every block is drawn. model_agreement compares the Verilog-A
-  model with that same view.
+- The view names the extracted leaves: every figure comes from the
+  capacitance extractions of the six drawn leaves, with the routes between
+  them estimated. model_agreement compares the Verilog-A model with that same
+  view.
 - The table gives values, not verdicts. Whether a row is met is the verdict of
   ``signoff run`` (README.md), and every open item is listed in
   signoff/pending.
@@ -154,7 +162,7 @@ Typical performance
 
 Every plot is made by doc/datasheet_plots.py in ``make datasheet``. The trim
 transfer, compliance, start-up and trimmed drift come from the run folder
-build/datasheet/signoff with vb_core extracted. Records too long to simulate on
+build/datasheet/signoff with the six leaves extracted. Records too long to simulate on
 the transistors at every code come from the Verilog-A model
 (``make model-sweeps``, build/model/sweeps).
 
@@ -163,7 +171,7 @@ the transistors at every code come from the Verilog-A model
 
    Both trimmed outputs from 0 to 70 C at each corner's supply, after the
    production trim at 27 C and 1.8 V. drift bench at tt, ss and ff,
-   vb_core extracted (spec/drift/<corner>/drift.csv).
+   six leaves extracted (spec/drift/<corner>/drift.csv).
 
 .. figure:: datasheet_codes.png
    :width: 100%
@@ -176,7 +184,7 @@ the transistors at every code come from the Verilog-A model
 
    Output A at code 13 against supply. The lines are the Verilog-A model at
    27 C (build/model/sweeps/supply_<corner>.csv). The points are the line
-   bench at each corner's own temperature, vb_core extracted
+   bench at each corner's own temperature, six leaves extracted
    (spec/line/<corner>/run.log), so the ss and ff points sit apart from the
    model lines by the drift between 27 C and 0 C or 70 C.
 
@@ -185,14 +193,14 @@ the transistors at every code come from the Verilog-A model
 
    Both outputs against the forced pin voltage at ss (0 C, 1.62 V), code 13,
    with the band of 1 % around the 0.9 V value. compliance bench,
-   vb_core extracted (spec/compliance/ss/compliance.txt).
+   six leaves extracted (spec/compliance/ss/compliance.txt).
 
 .. figure:: datasheet_trim.png
    :width: 100%
 
    Both outputs at every code at tt (top) and the step between adjacent codes
    as a share of 100 nA (bottom). The points are the trimdac bench,
-   vb_core extracted (spec/trimdac/tt/trimdac.txt). The lines are the
+   six leaves extracted (spec/trimdac/tt/trimdac.txt). The lines are the
    Verilog-A model from the model bench (spec/model/tt/compare.csv).
 
 .. figure:: datasheet_lot.png
@@ -200,8 +208,8 @@ the transistors at every code come from the Verilog-A model
 
    Trimmed error of both outputs over a simulated lot of 100 parts at tt,
    27 C and 1.8 V, with the 4 % limits. ``make trim-lot`` runs the production
-   trim on each part, vb_core extracted, with the kit's mismatch and fixed
-   seeds 7001 to 7100 (build/trim_lot.csv).
+   trim on each part, six leaves extracted, with the kit's mismatch and fixed
+   seeds 1000007001 to 1000007100 (build/trim_lot.csv).
 
 .. figure:: datasheet_startup.png
    :width: 100%
@@ -209,14 +217,15 @@ the transistors at every code come from the Verilog-A model
    Both outputs after the 10 us and the 1 ms supply ramp at ss and ff, with
    time counted from the supply passing 1.62 V. The marker is the highest pin
    current after that moment, and the dotted red line is the 200 us limit.
-   startup bench, vb_core extracted (spec/startup/<corner>/startup_fast.txt
+   startup bench, six leaves extracted (spec/startup/<corner>/startup_fast.txt
    and startup_slow.txt).
 
-.. figure:: vb_core_layout.png
+.. figure:: leaves_layout.png
    :width: 100%
 
-   The drawn core vb_core, 140.5 by 34.1 um (``make layout-png`` from
-   build/layout/vb_core.gds).
+   The six drawn leaves: vb_output_mirror (281.9 by 90.4 um) on top, vb_core
+   and vb_pmirror, then vb_startup, vb_cascode_bias and vb_trim_switch
+   (``make layout-png`` from build/layout/LEAF.gds).
 
 Logic
 -----

@@ -203,7 +203,9 @@ def view_name(labels, extracted, model=False):
     transistors = transistor_view(extracted)
     if model:
         return f"model against {transistors}"
-    return transistors if label == "schematic" else label
+    # signoff labels a run by its netlists: "schematic" while some cell is not
+    # drawn, "configured" once every cell is simulated from its layout.
+    return transistors if label in ("schematic", "configured") else label
 
 
 # CHARACTERISTICS TABLE

@@ -186,8 +186,10 @@ changed:
      - The pull-up gate is the latch node OFF, which half a mirror unit lifts
        to VDD once the core runs. The block then draws 6 to 10 pA at tt, ss
        and ff (startup bench in signoff run, vb_core extracted).
-     - startup_branch (branch_na of the startup bench, at most 2 nA at every
-       corner)
+     - startup_off_drop and startup_kick_level (OFF and S 1 ms after either
+       ramp, startup bench, every corner), which replaced startup_branch once
+       the block was drawn (G5); startup_block_branch in
+       signoff/vb_startup.toml
    * - F2
      - The kick devices pulled PG and PC with microamperes, so the pins peaked
        at 3.6, 0.9 and 9.3 uA at tt, ss and ff on the 10 us ramp and stayed

@@ -55,8 +55,7 @@ Fit
 
 The model bench (``python3 -m virga_model bench``, bench ``model`` in
 signoff/virga_bias.toml) fits the card at its corner from short simulations of
-the whole macro, vb_core as its capacitance extraction and the other blocks as
-schematics. The macro runs at code 0, so only the 29 fixed units sink, with
+the whole macro, every leaf as its capacitance extraction. The macro runs at code 0, so only the 29 fixed units sink, with
 both outputs forced through 1 kOhm. Every reading is the mean of the last
 20 us of its level.
 
@@ -77,19 +76,20 @@ Readings at other supplies and temperatures are divided by f at their own pin
 voltage before they enter av, at and bt. At ss and ff the bench runs at 27 C
 and 1.8 V as well, so only the process and the passives change the card.
 
-Cards from ``make model-sweeps`` (signoff sim at tt, ss and ff, run folders
+Cards from ``make model-sweeps`` in ``make datasheet`` (signoff sim at tt, ss
+and ff, six leaves extracted, run folders
 build/model/fit/spec/model/CORNER/virga_bias_model.spice):
 
 ==========  ================================  =========  =========  =========
 Parameter   Meaning                           tt         ss         ff
 ==========  ================================  =========  =========  =========
-iu          unit current (nA)                 2.36848    2.27001    2.46775
-av          supply coefficient (%/V)          0.5131     0.5150     0.5114
-at          linear temperature (ppm/C)        807.8      829.7      787.6
-bt          quadratic temperature (ppm/C2)    3.869      3.741      4.026
+iu          unit current (nA)                 2.36798    2.26956    2.46719
+av          supply coefficient (%/V)          0.5119     0.5136     0.5103
+at          linear temperature (ppm/C)        807.3      829.2      787.1
+bt          quadratic temperature (ppm/C2)    3.867      3.739      4.025
 vref        pin voltage where f = 1 (V)       0.89993    0.89993    0.89993
-vknee       compliance knee (mV)              35.26      35.26      35.27
-gout        output conductance (%/V)          0.2973     0.3037     0.2915
+vknee       compliance knee (mV)              34.22      34.21      34.24
+gout        output conductance (%/V)          0.2495     0.2589     0.2415
 vfit        supply of the fit (V)             1.8        1.8        1.8
 tfit        temperature of the fit (C)        27         27         27
 vtrim       trim threshold width (mV)         20         20         20
@@ -116,14 +116,13 @@ compare.csv and the card into its run folder.
 Corner  Error (%)  Worst at     Error at    Code 13,          Code 13,
                                 code 0 (%)  transistors (nA)  model (nA)
 ======  =========  ===========  ==========  ================  ================
-tt      0.0418     code 31, A   0.0020      99.416            99.442
-ss      0.0414     code 31, B   0.0023      95.279            95.304
-ff      0.0433     code 31, A   0.0017      103.585           103.613
+tt      0.0414     code 31      0.0021      99.401            99.426
+ss      0.0403     code 31      0.0021      95.267            95.290
+ff      0.0433     code 31      0.0021      103.567           103.595
 ======  =========  ===========  ==========  ================  ================
 
 All rows of the table come from the ``make model-sweeps`` run of the cards. The
-row is met at tt, and ``signoff sim signoff/virga_bias.toml model --corner tt``
-gave the same 0.0418 % on its own. The error grows with the code and the
+row is met at tt, and signoff run gave the same 0.0414 % at tt. The error grows with the code and the
 model reads high at every code. A and B of the transistors agree within
 0.00001 nA, because no mismatch is drawn, so the worst output is a tie. The
 bench took 87 to 124 s of one core at tt over three runs.
@@ -132,12 +131,14 @@ Bit fault
 ---------
 
 tests/faults/bit3_six_units.patch builds bit 3 of both outputs with 6 units
-instead of 8 in design/gen_output_mirror.py, and the fault bit3_six_units in
-signoff/virga_bias.toml regenerates the netlist and must fail
-model_agreement. The fit uses code 0 only, so it does not see the fault. We
+instead of 8, in design/gen_output_mirror.py and in the drawing
+layout/vb_output_mirror.tcl (two bit-3 cells a side drawn as dummies), and the
+fault bit3_six_units in signoff/virga_bias.toml regenerates the netlist,
+redraws the leaves and must fail model_agreement. In signoff run with the six
+leaves extracted it fails the row with 5.721 % at tt. The fit uses code 0 only, so it does not see the fault. We
 applied the patch to a copy of the project, regenerated the netlist and ran
-``signoff sim signoff/virga_bias.toml model --corner tt`` in the copy. The row
-was missed with 5.727 % at code 8, where the transistors sink 82.857 nA
+``signoff sim signoff/virga_bias.toml model --corner tt`` in the copy, before
+the output mirror was drawn. The row was missed with 5.727 % at code 8, where the transistors sink 82.857 nA
 (35 units) against the model's 87.603 nA (37 units). Every code with bit 3 set
 is about 2 units low.
 
@@ -169,15 +170,15 @@ but do not change the exit status.
 Corner  Supply    Drift, worst      Line, worst       Over 8 %     Misses
         (V)       (%)               (%/V)
 ======  ========  ================  ================  ===========  ======
-tt      1.8       6.125 (code 0)    0.8104 (code 31)  none         none
-ss      1.62      6.265 (code 0)    0.8187 (code 31)  none         none
-ff      1.98      6.001 (code 0)    0.8029 (code 31)  none         none
+tt      1.8       6.116 (code 0)    0.7613 (code 31)  none         none
+ss      1.62      6.256 (code 0)    0.7725 (code 31)  none         none
+ff      1.98      5.991 (code 0)    0.7518 (code 31)  none         none
 ======  ========  ================  ================  ===========  ======
 
 Every figure in this table comes from the model, with cards fitted to the
-transistors with vb_core extracted. Drift varies by at most 0.003 % and line
+transistors with the six leaves extracted. Drift varies by at most 0.003 % and line
 by at most 0.0001 %/V between codes, because the temperature and supply terms
 are shared by every code and only f follows the pin voltage. The drift bench,
-which runs the transistors after the production trim, gives 6.27 % at ss in
+which runs the transistors after the production trim, gives 6.26 % at ss in
 signoff run. The model's line includes gout, because the next stage moves the
 pin with the supply, so it is above av.

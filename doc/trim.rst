@@ -145,37 +145,38 @@ lot on two parts.
 Result of the 100-part lot
 --------------------------
 
-``make trim-lot`` (lot seed 7, parts 1 to 100, vb_core extracted, tt, 27 C,
-1.8 V, 3 jobs) took 11.5 minutes. Every part passed.
+``make trim-lot`` (lot seed 7, parts 1 to 100, six leaves extracted, tt,
+27 C, 1.8 V, 3 jobs, run by ``make datasheet``) took about 7 minutes beside
+other runs. Every part passed.
 
-The code-16 reading of output A spread from 95.83 to 120.01 nA (mean 107.43
-nA, sigma 5.79 nA). A part giving exactly 100 nA at code 13 reads 107.1 nA
+The code-16 reading of output A spread from 92.19 to 123.37 nA (mean 106.89
+nA, sigma 5.08 nA). A part giving exactly 100 nA at code 13 reads 107.1 nA
 there (45/42 of 100 nA).
 
-=====  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
-Code   8   9   10  11  12  13  14  15  16  17  18
-Parts  1   6   5   13  20  16  16  5   9   8   1
-=====  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
+=====  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
+Code   7   9   10  11  12  13  14  15  16  17  18  19  20
+Parts  1   1   2   16  21  14  24  12  4   2   1   1   1
+=====  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
 
 ===============  =======  ======  =======  =====  ==========
 Figure (%)       Least    Mean    Most     Sigma  Worst part
 ===============  =======  ======  =======  =====  ==========
-error_a_pct      -2.175   -0.040  +1.508   0.720  34
-error_b_pct      -3.586   +0.001  +2.429   1.062  34
+error_a_pct      -1.778   -0.106  +1.449   0.740  91
+error_b_pct      -2.324   -0.075  +1.666   0.808  91
 ===============  =======  ======  =======  =====  ==========
 
-- The worst part is part 34 (seed 7034), with output A at -2.17 % and output
-  B at -3.59 %. It read 120.005 nA at code 16, which asks for code 8.498, so
-  it sits on the rounding edge and takes code 8, which the ideal (29 + code)
-  scale puts 1.33 % low. Unit mismatch adds the rest.
-- The next worst outputs are part 54 (output B +2.43 %, code 17) and part 67
-  (output B -2.22 %, code 12).
-- Output B spreads more than output A (sigma 1.06 % against 0.72 %), because
+- The worst part is part 91 (seed 1000007091), with output A at -1.78 % and
+  output B at -2.32 %. It read 92.80 nA at code 16 and took code 19.
+- The next worst outputs are part 54 (output B -2.11 %, code 18) and part 93
+  (output B -1.86 %, code 17).
+- Output B spreads more than output A (sigma 0.81 % against 0.74 %), because
   the code is computed from output A alone and B adds the mismatch of its own
-  units. The margin to the 4 % window is 0.41 % at the worst of 100 parts.
+  units. The margin to the 4 % window is 1.68 % at the worst of 100 parts.
+  With the earlier 2/3 um output units (vb_core alone extracted, seeds 7001 to
+  7100) output B had a sigma of 1.06 % and a worst of -3.59 %.
 
 These errors are the tester's readings at 0.9 V, not the pin currents into the
 next stage that the signoff trim bench holds to trim_a and trim_b. With seed
-1 the two differ by about 0.14 % (the simulated part reads -0.80 % and -1.71 %,
+1 (an earlier check with vb_core alone extracted) the two differ by about 0.14 % (the simulated part reads -0.80 % and -1.71 %,
 and the bench's sample 1 at tt in signoff run has -0.94 % and -1.84 % on the
 pins).

@@ -67,6 +67,11 @@ def test_views_and_runs():
     assert lines["agreement"].view == "model against vb_core extracted"
 
 
+def test_configured_run_names_its_extracted_leaves():
+    assert data.view_name({"configured"}, ["vb_core", "vb_pmirror"]) == "vb_core, vb_pmirror extracted"
+    assert data.view_name({"configured"}, ["vb_core"], model=True) == "model against vb_core extracted"
+
+
 def test_schematic_run_is_named_schematic(tmp_path):
     netlists = tmp_path / "netlists"
     netlists.mkdir()

@@ -3,7 +3,7 @@
 virga_bias is a trimmed 100 nA current-reference hard macro for the always-on
 domain of an SoC on SKY130 (sky130A, nfet_01v8 and pfet_01v8 only). It sinks two
 100 nA currents for wake-up comparators, retention regulators and clock
-monitors, and draws 297.4 nA itself at tt (iq bench in signoff run, vb_core
+monitors, and draws 339.9 nA itself at tt (iq bench in signoff run, six leaves
 extracted). The current is set by a
 threshold-cancelling MOS resistor: MR runs in triode, a replica MR' carries
 V_TH into the gate of MR, and two subthreshold ladder pairs set V_DS and the
@@ -14,12 +14,13 @@ trim on pins corrects the remaining spread.
  VDD ──┬──────────────┬────────────────┬──────────────────────────┐
        │              │                │                          │
    vb_startup     vb_pmirror ──PC── vb_cascode_bias ──NC──┐       │
-   (70 nA kick    diode PG on the     (PC and NC from      │       │
-    on PG and PC, M2 branch, copies   weak diodes)         │       │
-    latched off)  into every branch                        │       │
+   (kick on PG    diode PG on the     (PC and NC from      │       │
+    and PC, latch M2 branch, copies   weak diodes)         │       │
+    on a cascoded into every branch                        │       │
+    copy)                                                  │       │
        │          │  │  │  │                               ▼       │
-       └─PG,PC──► │  │  │  └─────── IIN 42.9 nA ──► vb_output_mirror ──► IOUTA (sink)
-                  ▼  ▼  ▼                             18 : 29 + code ──► IOUTB (sink)
+       └─PG,PC──► │  │  │  └─────── IIN 85.7 nA ──► vb_output_mirror ──► IOUTA (sink)
+                  ▼  ▼  ▼                             36 : 29 + code ──► IOUTB (sink)
               vb_core: M1/M2 ladders, MR, MR',              ▲
               M6/M7 ladders, tail, M2 cascode        CG4..CG0 from vb_trim_switch ◄── TRIM4..TRIM0
  VSS ─────────────────────────────────────────────────────────────────────┘
@@ -27,12 +28,12 @@ trim on pins corrects the remaining spread.
 
 ## Results
 
-vb_core (MR, MR', the four ladders, the tail and the M2 cascode) is drawn by
-layout/vb_core.tcl, and every transistor figure below comes from the macro with
-that core as its capacitance extraction and the other five blocks as
-schematics. signoff labels such rows "met on the schematic", because not every
-block is drawn. model_agreement compares the Verilog-A model with that same
-view.
+Every leaf is drawn by its own Magic script in layout/ and held to DRC, LVS and
+a row of its own by its configuration of kind analog (doc/layout.rst). Every
+transistor figure below comes from the macro with the six leaves as their
+capacitance extractions and the routes between them estimated in
+design/virga_bias.spice, because the leaves are not yet placed in a top cell.
+model_agreement compares the Verilog-A model with that same view.
 "signoff run" is `signoff run signoff/virga_bias.toml` in `.ci/run` on a clean
 clone, over tt (27 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V), with 30
 fixed-seed mismatch samples at each corner for the trim rows. The value given
@@ -40,55 +41,72 @@ is the worst over the corners that the row names.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| output_a_typical, output_b_typical | 95 to 105 nA | 99.42 nA | tt | signoff run, dc bench |
+| output_a_typical, output_b_typical | 95 to 105 nA | 99.40 nA | tt | signoff run, dc bench |
 | output_a_corners, output_b_corners | 74.1 to 133.3 nA | 93.23 nA | ss | signoff run, dc bench |
-| trim_a | within ±4 % | -1.99 % | ff, sample 14 | signoff run, trim bench, 90 samples |
-| trim_b | within ±4 % | +2.65 % | ss, sample 4 | signoff run, trim bench, 90 samples |
-| trim_reach_down | at least 25 % | 31.34 % | tt | signoff run, trimdac bench |
-| trim_reach_up | at least 35 % | 41.99 % | tt | signoff run, trimdac bench |
-| trim_step | at most 2.5 % | 2.371 % | tt | signoff run, trimdac bench |
-| trim_monotonic | at least 0 % | 2.360 % | tt | signoff run, trimdac bench |
-| drift | at most 15 % | 6.27 % | ss | signoff run, drift bench |
-| drift_stretch (stretch) | at most 8 % | 6.27 % | ss | signoff run, drift bench |
-| line | at most 2 %/V | 0.905 %/V | ss | signoff run, line bench |
-| compliance | at most 1 % | 0.234 % | ss | signoff run, compliance bench |
-| quiescent | at most 1000 nA | 297.4 nA | tt | signoff run, iq bench |
-| startup_fast | at most 200 us | 56.7 us | ss | signoff run, startup bench |
+| trim_a | within ±4 % | -1.97 % | ss, sample 5 | signoff run, trim bench, 90 samples |
+| trim_b | within ±4 % | -2.19 % | ff, sample 29 | signoff run, trim bench, 90 samples |
+| trim_reach_down | at least 25 % | 31.35 % | tt | signoff run, trimdac bench |
+| trim_reach_up | at least 35 % | 41.97 % | tt | signoff run, trimdac bench |
+| trim_step | at most 2.5 % | 2.391 % | tt | signoff run, trimdac bench |
+| trim_monotonic | at least 0 % | 2.340 % | tt | signoff run, trimdac bench |
+| drift | at most 15 % | 6.26 % | ss | signoff run, drift bench |
+| drift_stretch (stretch) | at most 8 % | 6.26 % | ss | signoff run, drift bench |
+| line | at most 2 %/V | 0.852 %/V | ss | signoff run, line bench |
+| compliance | at most 1 % | 0.200 % | ss | signoff run, compliance bench |
+| quiescent | at most 1000 nA | 339.9 nA | tt | signoff run, iq bench |
+| startup_fast | at most 200 us | 56.3 us | ss | signoff run, startup bench |
 | startup_slow | at most 200 us | 0 us | all | signoff run, startup bench |
 | startup_settled_low | at least 74.1 nA | 93.23 nA | ss | signoff run, startup bench |
-| startup_settled_high | at most 133.3 nA | 107.96 nA | ff | signoff run, startup bench |
+| startup_settled_high | at most 133.3 nA | 107.94 nA | ff | signoff run, startup bench |
 | loop_gain | at most 0.8 | 0.675 | ss | signoff run, loop bench |
-| model_agreement | at most 2 % | 0.042 % | tt, code 31 | signoff run, model bench (model against vb_core extracted) |
+| model_agreement | at most 2 % | 0.041 % | tt, code 31 | signoff run, model bench (model against the six extracted leaves) |
 
 The project adds rows of its own, also met in the same runs:
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| startup_branch | at most 2 nA | 0.010 nA | ff | signoff run, startup bench (start-up block current 1 ms after either ramp) |
-| startup_peak_fast | at most 200 nA | 147.6 nA | ss | signoff run, startup bench (pin peak after the 10 us ramp passes 1.62 V) |
-| startup_peak_slow | at most 200 nA | 108.7 nA | ff | signoff run, startup bench (the same on the 1 ms ramp) |
-| core_balance | 0.95 to 1.05 | 0.977 | ss | `signoff run signoff/vb_core.toml`, core bench (vb_core alone, extracted) |
+| startup_off_drop | at most 50 mV | 0.023 mV | ff | signoff run, startup bench (VDD - V(OFF) 1 ms after either ramp) |
+| startup_kick_level | at most 50 mV | 0.0023 mV | ff | signoff run, startup bench (V(S) 1 ms after either ramp) |
+| startup_peak_fast | at most 200 nA | 107.9 nA | ff | signoff run, startup bench (pin peak after the 10 us ramp passes 1.62 V) |
+| startup_peak_slow | at most 200 nA | 109.4 nA | ff | signoff run, startup bench (the same on the 1 ms ramp) |
+| interrupt_low, interrupt_high | 0.95 to 1.05 | 1.000 | all | signoff run, interrupt bench (each output 1 ms after the supply returns, over its value before; 0 V for 0.5 to 200 us, dips to 0.3 to 1.3 V) |
+| core_balance | 0.95 to 1.05 | 0.977 | ss | `signoff run signoff/vb_core.toml`, core bench |
+| mirror_copy | 0.985 to 1.015 | 1.0020 | ff | `signoff run signoff/vb_output_mirror.toml`, output_mirror bench |
+| copy_error | at most 2 % | 0.0071 % | ff | `signoff run signoff/vb_pmirror.toml`, pmirror bench |
+| startup_block_branch | at most 2 nA | 0.0129 nA | ff | `signoff run signoff/vb_startup.toml`, startup_block bench |
+| mirror_headroom | 100 to 300 mV | 154.7 mV | ss | `signoff run signoff/vb_cascode_bias.toml`, cascode_bias bench |
+| cg_error | at most 5 mV | 0.029 mV | ff | `signoff run signoff/vb_trim_switch.toml`, trim_switch bench |
 
-Both planted circuit faults are caught in signoff run: the start-up pull-up
-gated by PC fails startup_fast, and bit 3 built with 6 units instead of 8 fails
-model_agreement (5.73 % at code 8, doc/model.rst).
-`signoff run signoff/vb_core.toml` also holds the drawn core to zero DRC errors
-in the kit's KLayout deck and in Magic's full rules and to an LVS match (221
-devices), and catches the planted layout fault. The core is 140.5 by 34.1 um
-(doc/layout.rst).
+The leaf rows come from each leaf alone, extracted, fed by ideal sources.
+Both planted circuit faults change a schematic and its drawing together and
+are caught in signoff run: the start-up pull-up gated by PC fails
+startup_fast (no start at tt, ss and ff), and bit 3 built with 6 units instead
+of 8 fails model_agreement (5.72 % at tt). Every leaf configuration holds its
+drawing to zero DRC errors in the kit's KLayout deck and in Magic's full rules
+and to an LVS match, and `signoff run signoff/vb_core.toml` catches the
+planted layout fault.
 
 On the 1 ms ramp both outputs are inside 5 % before the ramp reaches 1.62 V, so
-startup_slow reads 0 us at every corner. Beyond CI, `make crossings` ran the
-dc, line, startup and loop benches at six crossings of the ranges with every
-row met (doc/crossings.rst), and `make mismatch` ran 200 trim samples a corner
-and 30 start-up samples at ss and ff with every sample met, worst trim_b
--3.23 % (doc/mismatch.rst). `make trim-lot` trimmed a simulated lot of 100
-parts (tt, 27 C, 1.8 V, vb_core extracted, seeds 7001 to 7100) and every part
-passed, worst output B -3.59 % (doc/trim.rst). `make model-sweeps` ran the
-model at every code over 0 to 70 C and 1.62 to 1.98 V at tt, ss and ff with no
-code missing drift or line, worst drift 6.27 % and worst line 0.819 %/V, both
-at ss (doc/model.rst). doc/datasheet.rst collects the characteristics and the
-main curves.
+startup_slow reads 0 us at every corner. Beyond CI, on the six extracted
+leaves:
+
+- `make crossings` ran the dc, line, startup, interrupt and loop benches at
+  the six crossings of the ranges with every row met; the longest start-up is
+  94.2 us at ff, 1.62 V (doc/crossings.rst).
+- `make mismatch` ran 200 trim samples a corner and 30 start-up and
+  interruption samples at ss and ff with every sample met, worst trim_b
+  -2.54 % and slowest start-up 83.6 us (doc/mismatch.rst). Output B's trimmed
+  sigma is 0.833, 0.833 and 0.752 % at tt, ss and ff, against the project's aim
+  of 0.8 %, which stays open in signoff/pending.
+- `make trim-lot` (in `make datasheet`) trimmed a simulated lot of 100 parts
+  (tt, 27 C, 1.8 V, seeds 1000007001 to 1000007100) and every part passed,
+  worst output B -2.32 % (doc/trim.rst).
+- `make model-sweeps` (in `make datasheet`) ran the model at every code over 0
+  to 70 C and 1.62 to 1.98 V at tt, ss and ff with no code missing drift or
+  line, worst drift 6.26 % and worst line 0.773 %/V, both at ss
+  (doc/model.rst).
+
+doc/datasheet.rst collects the characteristics and the main curves.
 
 ## Commands
 
@@ -98,28 +116,24 @@ build/venv):
 | Command | What it does |
 |---|---|
 | `make` | the whole macro at typical: every bench at tt without mismatch in one `signoff sim` call, then its table of results |
-| `make test` | builds the core layout and the compiled model, then runs pytest (two workers) beside `signoff run` on every configuration in signoff/, then prints the pytest log and signoff/pending |
+| `make test` | builds every leaf's layout and the compiled model, then runs pytest (two workers) and `signoff run` on the whole macro beside `signoff run` on each leaf configuration in turn, then prints every log and signoff/pending |
 
 `.ci/run` checks the tools (ngspice, openvaf, signoff, magic, netgen, klayout
-and the kit), installs the Python packages and calls `make test`. Both
+and the kit), installs the Python packages and calls `make test`. All seven
 verdicts are SIGNOFF PASS, and both planted circuit faults and the layout
-fault are caught. On a clean clone on 8 cores it took 627 s, with pytest (362
-cases, 233 s on its two workers) beside the signoff runs (commit f65ef8a,
-which added the model, the lot tool and the datasheet). The 90 trim samples
-take most of the signoff run, about 37 s of one core each on the extracted
-core.
+fault are caught. @CI_TIME@
 
 Other targets, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make layout` | builds build/layout/vb_core.mag and .gds from layout/vb_core.tcl in Magic |
-| `make layout-png` | renders doc/vb_core_layout.png from the GDS ($PYTHON_EXE with klayout) |
+| `make layout` | empties build/layout and builds every leaf's .mag and .gds from its script in layout/ in Magic |
+| `make layout-png` | renders doc/leaves_layout.png and doc/vb_core_layout.png from the GDS files ($PYTHON_EXE with klayout) |
 | `make model-sweeps` | fits the model at tt, ss and ff, then runs it at every code over 0 to 70 C and 1.62 to 1.98 V (build/model/sweeps, doc/model.rst) |
-| `make trim-lot` | the production trim on a simulated lot of 100 parts, report in build/trim_lot.csv (doc/trim.rst) |
+| `make trim-lot` | extracts the leaves, then the production trim on a simulated lot of 100 parts, report in build/trim_lot.csv (doc/trim.rst) |
 | `make datasheet` | every bench at its rows' corners with mismatch, the model sweeps and the lot, then the plots and the characteristics table of doc/datasheet.rst |
-| `make crossings` | dc, line, startup and loop at the six crossing corners of signoff/crossings/virga_bias_crossings.toml (exits 1, because the typical-only rows are forced onto every corner) |
-| `make mismatch` | trim with 200 samples a corner and start-up with 30 at ss and ff on seed 5 (TRIM_SAMPLES, STARTUP_SAMPLES, MISMATCH_JOBS), then the sample statistics in build/mismatch/summary.txt |
+| `make crossings` | dc, line, startup, interrupt and loop at tt, ss, ff and the six crossing corners of signoff/crossings/virga_bias_crossings.toml, each row judged at its own corners; exits 1 only on a missed row or a failed run |
+| `make mismatch` | trim with 200 samples a corner, start-up and interruptions with 30 at ss and ff, on seed 5 (TRIM_SAMPLES, STARTUP_SAMPLES, MISMATCH_JOBS), then the sample statistics in build/mismatch/summary.txt |
 
 ## Sign-off
 
@@ -127,15 +141,20 @@ Other targets, outside CI:
 is not part of this repository. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which holds every unmet row and every part not built
-yet. It is empty, so every row, bench and fault of the specification is built
-and met, and both configurations end in SIGNOFF PASS.
+yet. Every row, bench and fault of the specification is built and met, and the
+seven configurations in signoff/ (the macro and its six leaves) end in SIGNOFF
+PASS. signoff/pending lists what is still open beyond the specification: output
+B's trimmed sigma against the project's aim of 0.8 % (a row of the mismatch
+configuration, which CI does not run), and the parts of the plan not built yet
+(the top cell with its pins and LEF, the power-down mode, the sub-1 V reference
+and the temperature correction).
 
 ## Core current
 
 The hand evaluation of the core current from the sized devices stands in
 doc/core_current.rst. In short:
 
-| Term | Hand | Simulated, tt (dc bench in signoff run, vb_core extracted) |
+| Term | Hand | Simulated, tt (dc bench in signoff run, six leaves extracted) |
 |---|---|---|
 | V_DS of MR, U_T ln(K2/K1) | 53.8 mV | 68.9 mV |
 | V_GS(MR) - V_GS(MR'), eta U_T ln(K6/K7) | 77.4 mV | 85.3 mV |
@@ -158,29 +177,38 @@ wait at least 50 us, because a bit switching dumps charge onto the cascode line.
 
 ## Notes for integration
 
-- During power-up the kick drives the pins up to 147.6 nA after the 10 us ramp
-  passes 1.62 V (ss) and 108.7 nA on the 1 ms ramp (ff), held under 200 nA by
-  startup_peak_fast and startup_peak_slow (signoff run). At the crossing ss at
-  1.98 V the peak is 196.8 nA, 2.1 times its settled value (make crossings).
-  Once started, the start-up block draws at most 10 pA (startup_branch in
-  signoff run, vb_core extracted).
+- During power-up the kick drives the pins up to 107.9 nA after the 10 us ramp
+  passes 1.62 V and 109.4 nA on the 1 ms ramp (both at ff), held under 200 nA
+  by startup_peak_fast and startup_peak_slow (signoff run). Over the six
+  crossings the peak is at most 108.2 nA (ss at 1.98 V, make crossings).
+  Once started, the latch node OFF sits within 23 uV of VDD and the kick node
+  S within 2.3 uV of VSS (signoff run), where the start-up block draws 8 to
+  13 pA (vb_startup alone, extracted, signoff run of signoff/vb_startup.toml).
+- After the supply drops to 0 V for 0.5 to 200 us, or dips to 0.3 to 1.3 V for
+  100 us, both outputs are back at their values 1 ms after the supply returns,
+  at every corner and in 60 mismatch samples (interrupt bench, signoff run and
+  make mismatch). The slowest case, a dip to 0.3 V at ss, is back within 5 %
+  after 474 us (records of the interrupt bench at ss).
 - After a trim code change the outputs move by about 0.1 nA at 50 us (time
-  constant near 20 us, trimdac bench at tt, schematic before the core was drawn). The production trim waits
-  50 us, which is enough for its 4 % window.
+  constant near 20 us, trimdac bench at tt, schematic before the core was
+  drawn). The production trim waits 50 us, which is enough for its 4 % window.
 - The trim range and step are specified at typical only. At ss the range up is
-  33.2 % and at ff the largest step is 2.57 % (trimdac bench, signoff sim at ss
-  and ff, vb_core extracted).
+  33.2 % and at ff the range down is 25.4 % and the largest step 2.58 %
+  (trimdac bench, signoff sim at ss and ff, six leaves extracted).
+- The six leaves are drawn but not placed: there is no top cell, LEF or pin
+  placement yet. vb_pmirror has no substrate tap of its own, so the top must tap
+  the substrate around it.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| design/ | one SPICE subcircuit a block, and virga_bias.spice with the instances and the estimated loads of the wires between blocks; vb_output_mirror.spice is generated by gen_output_mirror.py |
-| layout/ | vb_core.tcl, the Magic script that draws the core from the kit's device generators, and plot_layout.py for its PNG |
+| design/ | one SPICE subcircuit a block, and virga_bias.spice with the instances and the estimated loads of the routes between blocks; vb_output_mirror.spice is generated by gen_output_mirror.py |
+| layout/ | one Magic script a leaf, drawn from the kit's device generators, primitives.tcl with the drawing primitives they share, and plot_layout.py for the PNGs |
 | benches/ | ngspice decks and their post scripts |
 | model/ | virga_bias.va, the Verilog-A model, compiled by OpenVAF into build/virga_bias.osdi |
 | virga_model/ | the model bench (fit and comparison with the transistors) and the model sweeps |
 | virga_trim/ | the production trim procedure, its instrument interface, the lot tool and the trim and drift benches |
-| signoff/ | virga_bias.toml (kind models, the whole macro), vb_core.toml (kind analog, the drawn core), the locked limits (a copy, never edited) and pending; crossings/ and mismatch/ hold the configurations that CI does not run |
+| signoff/ | virga_bias.toml (kind models, the whole macro), one configuration of kind analog for each drawn leaf, the locked limits (a copy, never edited) and pending; crossings/ and mismatch/ hold the configurations that CI does not run |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet and its plot script, model, production trim, core current, design review tables, design failures, layout, crossings, mismatch run, the layout PNG |
+| doc/ | datasheet and its plot script, model, production trim, core current, design review tables, design failures, layout, crossings, mismatch run, the layout PNGs |
