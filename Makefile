@@ -54,7 +54,7 @@ LEAF_CONFIGS   := $(filter-out $(MACRO_CONFIGS),$(CONFIGS))
 test: setup layout $(OSDI)
 	@mkdir -p build/test
 	@python3 -m pytest -q -n 2 tests > build/pytest.log 2>&1 & tests=$$!; \
-	signoff run $(CONFIG) > build/test/macro.log 2>&1 & macro=$$!; \
+	signoff run $(CONFIG) > build/test/$(notdir $(CONFIG:.toml=.log)) 2>&1 & macro=$$!; \
 	status=0; \
 	for config in $(LEAF_CONFIGS); do \
 	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 || status=1; \
@@ -62,7 +62,7 @@ test: setup layout $(OSDI)
 	wait $$macro || status=1; \
 	wait $$tests || status=1; \
 	for config in $(LEAF_CONFIGS) $(MACRO_CONFIGS); do \
-	  echo; echo "== signoff run $$config"; cat build/test/$$(basename $$config .toml).log; \
+	  echo; echo "== signoff run $$config"; cat build/test/$$(basename $$config .toml).log || status=1; \
 	done; \
 	echo; echo "== pytest"; cat build/pytest.log; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
