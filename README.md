@@ -121,7 +121,12 @@ build/venv):
 `.ci/run` checks the tools (ngspice, openvaf, signoff, magic, netgen, klayout
 and the kit), installs the Python packages and calls `make test`. All seven
 verdicts are SIGNOFF PASS, and both planted circuit faults and the layout
-fault are caught. @CI_TIME@
+fault are caught. On a clean clone on 8 cores with an empty HOME it took 442 s
+(commit a5a5ff6): the macro's signoff run took 356 s for its rows and 64 s for
+its two faults, the six leaf configurations ran one after another beside it,
+and pytest (392 cases, 117 s on its two workers) ran beside both. The figures
+of the tables above come from that run; an earlier signoff run of the same
+design gave the same values.csv.
 
 Other targets, outside CI:
 
