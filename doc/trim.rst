@@ -146,10 +146,12 @@ Result of the 100-part lot
 --------------------------
 
 ``make trim-lot`` (lot seed 7, parts 1 to 100, six leaves extracted, tt,
-27 C, 1.8 V, 3 jobs, run by ``make datasheet``) took about 7 minutes beside
-other runs. Every part passed.
+27 C, 1.8 V, 8 jobs) took about 2.5 minutes. Every part passed. An earlier run
+of ``make datasheet`` simulated vb_startup as its schematic, because the lot
+tool did not yet list its extraction, and gave the same code counts, with the
+least, mean and most of each error within 0.003 %.
 
-The code-16 reading of output A spread from 92.19 to 123.37 nA (mean 106.89
+The code-16 reading of output A spread from 92.18 to 123.37 nA (mean 106.89
 nA, sigma 5.08 nA). A part giving exactly 100 nA at code 13 reads 107.1 nA
 there (45/42 of 100 nA).
 
@@ -161,8 +163,8 @@ Parts  1   1   2   16  21  14  24  12  4   2   1   1   1
 ===============  =======  ======  =======  =====  ==========
 Figure (%)       Least    Mean    Most     Sigma  Worst part
 ===============  =======  ======  =======  =====  ==========
-error_a_pct      -1.778   -0.106  +1.449   0.740  91
-error_b_pct      -2.324   -0.075  +1.666   0.808  91
+error_a_pct      -1.779   -0.108  +1.448   0.740  91
+error_b_pct      -2.324   -0.077  +1.663   0.808  91
 ===============  =======  ======  =======  =====  ==========
 
 - The worst part is part 91 (seed 1000007091), with output A at -1.78 % and
