@@ -1,5 +1,6 @@
 virga_bias output compliance from 0.3 to 1.3 V
 .include design/virga_bias.spice
+.include benches/routes.inc
 .include benches/next_stage.inc
 
 * SUPPLY
@@ -25,6 +26,11 @@ rt2_2 T2 TRIM2_2 1k
 rt1_2 T1 TRIM1_2 1k
 rt0_2 T0 TRIM0_2 1k
 
+* ENABLE
+* Tied to the supply through 1 kOhm, as logic of the same domain would be.
+ren1 VDDS EN1 1k
+ren2 VDDS EN2 1k
+
 * FORCED OUTPUTS
 * Macro 1 has output A forced and macro 2 output B, each with its other
 * output on its next stage. The force holds 0.3 V through start-up and then
@@ -38,13 +44,13 @@ vforce FORCE 0 pwl(0 0.3 400u 0.3
 + 881u 1.2 940u 1.2 941u 1.3 1000u 1.3)
 
 * MACRO 1, OUTPUT A FORCED
-Xdut1 VDD1 VSS IOUTA1 IOUTB1 TRIM4_1 TRIM3_1 TRIM2_1 TRIM1_1 TRIM0_1 virga_bias
+Xdut1 VDD1 VSS IOUTA1 IOUTB1 TRIM4_1 TRIM3_1 TRIM2_1 TRIM1_1 TRIM0_1 EN1 PG1 PG1 virga_bias_routed
 vma1 FORCE IOUTA1 0 $ ammeter, positive when the pin sinks
 vmb1 LB1 IOUTB1 0
 XLB1 LB1 VDD1 VSS next_stage
 
 * MACRO 2, OUTPUT B FORCED
-Xdut2 VDD2 VSS IOUTA2 IOUTB2 TRIM4_2 TRIM3_2 TRIM2_2 TRIM1_2 TRIM0_2 virga_bias
+Xdut2 VDD2 VSS IOUTA2 IOUTB2 TRIM4_2 TRIM3_2 TRIM2_2 TRIM1_2 TRIM0_2 EN2 PG2 PG2 virga_bias_routed
 vma2 LA2 IOUTA2 0
 XLA2 LA2 VDD2 VSS next_stage
 vmb2 FORCE IOUTB2 0

@@ -1,5 +1,6 @@
 virga_bias output currents at code 13
 .include design/virga_bias.spice
+.include benches/routes.inc
 .include benches/next_stage.inc
 
 * SUPPLY
@@ -19,7 +20,11 @@ rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
 
-Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 virga_bias
+* ENABLE
+* Tied to the supply through 1 kOhm, as logic of the same domain would be.
+ren VDDS EN 1k
+
+Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG PG virga_bias_routed
 
 * OUTPUT LOADS
 vma LA IOUTA 0 $ ammeter, positive when the pin sinks
@@ -33,7 +38,7 @@ XLB LB VDD VSS next_stage
 
 .control
 set num_threads=1
-save i(vma) i(vmb) v(xdut.xopen.xcore.nx) v(xdut.xopen.nr) v(xdut.xopen.ng)
+save i(vma) i(vmb) v(xdut.xopen.xcore.nx) v(xdut.nr) v(xdut.ng)
 tran 1u 2.06m
 
 * READ 2 MS AFTER THE RAMP
@@ -46,8 +51,8 @@ echo "ib_na = $&ib_na"
 
 * CORE NODES FOR THE HAND EVALUATION
 meas tran vds_r avg v(xdut.xopen.xcore.nx) from=1.96m to=2.06m
-meas tran gate_r avg v(xdut.xopen.ng) from=1.96m to=2.06m
-meas tran gate_rp avg v(xdut.xopen.nr) from=1.96m to=2.06m
+meas tran gate_r avg v(xdut.ng) from=1.96m to=2.06m
+meas tran gate_rp avg v(xdut.nr) from=1.96m to=2.06m
 let core_vds_mv = vds_r * 1e3
 let core_shift_mv = (gate_r - gate_rp) * 1e3
 let core_nr_mv = gate_rp * 1e3

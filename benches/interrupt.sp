@@ -1,5 +1,6 @@
 virga_bias recovery from supply interruptions and dips
 .include design/virga_bias.spice
+.include benches/routes.inc
 .include benches/next_stage.inc
 
 * SUPPLY
@@ -23,7 +24,11 @@ rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
 
-Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 virga_bias
+* ENABLE
+* Tied to the supply through 1 kOhm, as logic of the same domain would be.
+ren VDDS EN 1k
+
+Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG PG virga_bias_routed
 
 * OUTPUT LOADS
 vma LA IOUTA 0 $ ammeter, positive when the pin sinks

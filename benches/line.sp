@@ -1,5 +1,6 @@
 virga_bias line sensitivity from 1.62 to 1.98 V
 .include design/virga_bias.spice
+.include benches/routes.inc
 .include benches/next_stage.inc
 
 * SUPPLY STEPS
@@ -20,7 +21,11 @@ rt2 VDDS TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 VDDS TRIM0 1k
 
-Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 virga_bias
+* ENABLE
+* Tied to the supply through 1 kOhm, as logic of the same domain would be.
+ren VDDS EN 1k
+
+Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG PG virga_bias_routed
 
 * OUTPUT LOADS
 vma LA IOUTA 0 $ ammeter, positive when the pin sinks

@@ -1,5 +1,6 @@
 virga_bias core loop return ratio
 .include design/virga_bias.spice
+.include benches/routes.inc
 .include benches/next_stage.inc
 .include benches/loop_break.inc
 
@@ -21,7 +22,11 @@ rt2 T2 TRIM2 1k
 rt1 T1 TRIM1 1k
 rt0 T0 TRIM0 1k
 
-Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PG D2 virga_bias_open
+* ENABLE
+* Tied to the supply through 1 kOhm, as logic of the same domain would be.
+ren VDDS EN 1k
+
+Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG D2 virga_bias_routed
 Xbreak PG D2 VSS loop_break
 
 * OUTPUT LOADS

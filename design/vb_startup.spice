@@ -1,11 +1,18 @@
-.subckt vb_startup VDD VSS PG PC NR NG
+.subckt vb_startup VDD VSS PG PC NR NG ARM
+
+* ARMED STATE
+* ARM high opens the supply of the pull-up and its clamp and holds OFF at VSS,
+* so the kick fires when ARM falls. The series device carries the pull-up
+* current in every start, so it is sized as a closed switch.
+XE  VU  ARM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 50 mV at 600 nA, ss, 0 C
+XOD OFF ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ off in operation, long for low leakage
 
 * PULL-UP
 * While the kick runs the gate sits two diode drops below VDD, so the current
 * stays near 500 to 600 nA from ss to ff instead of following (VDD - V_TH)
 * squared. Once OFF is at VDD the pull-up only leaks.
-XU S OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=16 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ one device, small gate load on OFF
-XCP c1 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, pfet diode
+XU S OFF VU VDD sky130_fd_pr__pfet_01v8 w=0.75 l=16 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ one device, small gate load on OFF
+XCP c1 c1 VU VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, pfet diode
 XCN c1 c1 OFF VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, nfet diode
 
 * KICK NODE

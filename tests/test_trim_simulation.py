@@ -87,11 +87,13 @@ def plain_deck(header, cells, code):
         f".include {header}",
         f".include {cells}",
         f".include {ROOT / 'design' / 'virga_bias.spice'}",
+        f".include {ROOT / 'benches' / 'routes.inc'}",
         f".include {ROOT / 'benches' / 'next_stage.inc'}",
         "Vsupply SUPPLY 0 PWL(0 0 10u 1.8)",
         "Rsupply SUPPLY VDD 10",
         "Vground VSS 0 0",
-        "Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 virga_bias",
+        "Renable SUPPLY EN 1k",
+        "Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG PG virga_bias_routed",
     ]
     for bit, level in enumerate(levels):
         lines += [f"Vtrim{bit} DRIVE{bit} 0 PWL(0 0 10u {1.8 * level})", f"Rtrim{bit} DRIVE{bit} TRIM{bit} 1k"]

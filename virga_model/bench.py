@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from virga_trim.bench import NEXT_STAGE, ROOT, TOP_NETLIST, print_figures
+from virga_trim.bench import NEXT_STAGE, ROOT, ROUTES, TOP_NETLIST, print_figures
 from virga_trim.measure import window_average
 from virga_trim.ngspice import NgspiceSession, SimulationError
 
@@ -57,6 +57,7 @@ HEADER = """\
 .include {header}
 .include {netlist}
 .include {top}
+.include {routes}
 """
 
 FIT_DECK = HEADER + """
@@ -73,7 +74,8 @@ Rtrim2 TRIM_LOW TRIM2 1k
 Rtrim1 TRIM_LOW TRIM1 1k
 Rtrim0 TRIM_LOW TRIM0 1k
 
-Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 virga_bias
+Renable SUPPLY EN 1k
+Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG PG virga_bias_routed
 
 * FORCED OUTPUTS
 Vforce FORCE 0 {force}
@@ -106,7 +108,8 @@ Vground VSS 0 0
 {counter}
 
 * TRANSISTORS
-Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 virga_bias
+Renable SUPPLY EN 1k
+Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG PG virga_bias_routed
 Vmeter_a LOAD_A IOUTA 0 $ ammeter, positive when the pin sinks
 Vmeter_b LOAD_B IOUTB 0
 Xload_a LOAD_A VDD VSS next_stage
@@ -185,7 +188,7 @@ def check_currents(label, *currents):
 
 
 def fit_runs(header, netlist, workdir):
-    check_files(header, netlist, TOP_NETLIST)
+    check_files(header, netlist, TOP_NETLIST, ROUTES)
     supply, force, readings, stop = fit_schedule()
     deck = Path(workdir) / "model_fit.sp"
     deck.write_text(
@@ -194,6 +197,7 @@ def fit_runs(header, netlist, workdir):
             header=Path(header).resolve(),
             netlist=Path(netlist).resolve(),
             top=TOP_NETLIST,
+            routes=ROUTES,
             ramp=number(RAMP_TIME),
             supply=number(REFERENCE_SUPPLY),
             force=number(REFERENCE_VOLTAGE),
@@ -317,7 +321,7 @@ def counter_sources(supply):
 
 
 def compare_run(header, netlist, workdir, card, model_name):
-    check_files(header, netlist, TOP_NETLIST, NEXT_STAGE, card, OSDI)
+    check_files(header, netlist, TOP_NETLIST, ROUTES, NEXT_STAGE, card, OSDI)
     deck = Path(workdir) / "model_compare.sp"
     deck.write_text(
         COMPARE_DECK.format(
@@ -325,6 +329,7 @@ def compare_run(header, netlist, workdir, card, model_name):
             header=Path(header).resolve(),
             netlist=Path(netlist).resolve(),
             top=TOP_NETLIST,
+            routes=ROUTES,
             next_stage=NEXT_STAGE,
             card=Path(card).resolve(),
             ramp=number(RAMP_TIME),

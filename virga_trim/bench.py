@@ -23,6 +23,7 @@ from .procedure import (
 ROOT = Path(__file__).resolve().parent.parent
 TOP_NETLIST = ROOT / "design" / "virga_bias.spice"
 NEXT_STAGE = ROOT / "benches" / "next_stage.inc"
+ROUTES = ROOT / "benches" / "routes.inc"
 
 # PRODUCTION CONDITIONS
 TRIM_TEMPERATURE = 27.0
@@ -53,6 +54,7 @@ virga_bias production trim testbench
 .include {header}
 .include {netlist}
 .include {top}
+.include {routes}
 .include {next_stage}
 
 * SUPPLY
@@ -61,7 +63,8 @@ Rsupply SUPPLY VDD 10
 Vground VSS 0 0
 
 * MACRO
-Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 virga_bias
+Renable SUPPLY EN 1k
+Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG PG virga_bias_routed
 
 * TRIM PINS
 {trim_pins}
@@ -99,7 +102,7 @@ def code_bits(code):
 
 
 def write_deck(path, header, netlist):
-    for source in (header, netlist, TOP_NETLIST, NEXT_STAGE):
+    for source in (header, netlist, TOP_NETLIST, ROUTES, NEXT_STAGE):
         if not Path(source).is_file():
             raise SimulationError(f"missing netlist file {source}")
 
@@ -123,6 +126,7 @@ def write_deck(path, header, netlist):
             header=Path(header).resolve(),
             netlist=Path(netlist).resolve(),
             top=TOP_NETLIST,
+            routes=ROUTES,
             next_stage=NEXT_STAGE,
             ramp=number(RAMP_TIME),
             supply=number(TRIM_SUPPLY),
