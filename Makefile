@@ -78,7 +78,7 @@ MISMATCH_JOBS        ?= $(shell nproc)
 TRIM_SAMPLES         ?= 200
 STARTUP_SAMPLES      ?= 30
 MISMATCH_TRIM_ROWS   := trim_a,trim_b
-MISMATCH_STARTUP_ROWS := startup_fast_mismatch,startup_slow_mismatch,startup_settled_low_mismatch,startup_settled_high_mismatch,startup_off_drop_mismatch,startup_kick_level_mismatch,interrupt_low_mismatch,interrupt_high_mismatch
+MISMATCH_STARTUP_ROWS := startup_fast_mismatch,startup_slow_mismatch,startup_settled_low_mismatch,startup_settled_high_mismatch,startup_off_drop_mismatch,startup_kick_level_mismatch,interrupt_low_mismatch,interrupt_high_mismatch,interrupt_recovery_mismatch,interrupt_peak_mismatch
 
 .PHONY: mismatch mismatch-trim mismatch-startup mismatch-summary
 

@@ -12,20 +12,17 @@ vss VSS 0 0
 vsup VDDS 0 pwl(0 0 10u {vdd} {settle} {vdd} {settle + fall} {level} {settle + fall + hold} {level} {settle + fall + hold + rise} {vdd})
 rsup VDDS VDD 10
 
-* TRIM CODE 13
+* TRIM CODE 13 AND ENABLE
+* From the supply source through 1 kOhm, as logic of the same domain would
+* drive them, so they fall with the supply. A pin held at {vdd} through the
+* interruption would keep the switch gates on, a kinder case.
 vt4 T4 0 0
-vt3 T3 0 {vdd}
-vt2 T2 0 {vdd}
 vt1 T1 0 0
-vt0 T0 0 {vdd}
 rt4 T4 TRIM4 1k
-rt3 T3 TRIM3 1k
-rt2 T2 TRIM2 1k
+rt3 VDDS TRIM3 1k
+rt2 VDDS TRIM2 1k
 rt1 T1 TRIM1 1k
-rt0 T0 TRIM0 1k
-
-* ENABLE
-* Tied to the supply through 1 kOhm, as logic of the same domain would be.
+rt0 VDDS TRIM0 1k
 ren VDDS EN 1k
 
 Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG PG virga_bias_routed

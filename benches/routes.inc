@@ -5,7 +5,7 @@
 * 50 to 100 um for the others.
 .subckt virga_bias_routed VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG D2
 XOPEN VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG D2
-+ PC N1 NR NG NC IIN CG4 CG3 CG2 CG1 CG0 ARM virga_bias_open
++ PC N1 NR NG NC IIN CG4 CG3 CG2 CG1 CG0 ARM OFF virga_bias_open
 CPG  PG  VSS 20f
 CD2  D2  VSS 5f
 CPC  PC  VSS 20f
@@ -20,6 +20,7 @@ CCG2 CG2 VSS 5f
 CCG1 CG1 VSS 5f
 CCG0 CG0 VSS 5f
 CARM ARM VSS 20f
+COFF OFF VSS 10f
 COA  IOUTA VSS 10f
 COB  IOUTB VSS 10f
 .ends virga_bias_routed

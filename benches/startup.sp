@@ -52,18 +52,18 @@ set numdgt=15
 * VSS leave the pull-up and the kick at leakage.
 
 * FAST RAMP
-save v(vdds) v(vdd) i(vma) i(vmb) v(xdut.xopen.xsu.off) v(xdut.xopen.xsu.s)
+save v(vdds) v(vdd) i(vma) i(vmb) v(xdut.off) v(xdut.xopen.xsu.s)
 tran 1u 1.06m
-let off_drop = v(vdd) - v(xdut.xopen.xsu.off)
+let off_drop = v(vdd) - v(xdut.off)
 let kick = v(xdut.xopen.xsu.s)
 wrdata startup_fast.txt v(vdds) i(vma) i(vmb) off_drop kick
 
 * SLOW RAMP
 alterparam ramp=1m
 reset
-save v(vdds) v(vdd) i(vma) i(vmb) v(xdut.xopen.xsu.off) v(xdut.xopen.xsu.s)
+save v(vdds) v(vdd) i(vma) i(vmb) v(xdut.off) v(xdut.xopen.xsu.s)
 tran 1u 2.05m
-let off_drop = v(vdd) - v(xdut.xopen.xsu.off)
+let off_drop = v(vdd) - v(xdut.off)
 let kick = v(xdut.xopen.xsu.s)
 wrdata startup_slow.txt v(vdds) i(vma) i(vmb) off_drop kick
 .endc

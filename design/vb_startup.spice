@@ -1,4 +1,4 @@
-.subckt vb_startup VDD VSS PG PC NR NG ARM
+.subckt vb_startup VDD VSS PG PC NR NG ARM OFF
 
 * ARMED STATE
 * ARM high opens the supply of the pull-up and its clamp and holds OFF at VSS,
