@@ -129,13 +129,16 @@ model-sweeps: setup layout $(OSDI)
 	exit $$status
 
 # LAYOUT
-# Every leaf script in layout/ draws its cell into build/layout from nothing.
-# Magic exits with 0 even when a script stops on an error, so the target reads
-# each log and looks for the GDS, which the script writes last.
+# Every leaf script in layout/ draws its cell into build/layout from nothing,
+# then layout/virga_bias.tcl places the leaves as they were drawn and writes the
+# top cell and its LEF. Magic exits with 0 even when a script stops on an
+# error, so the target reads each log and looks for the GDS, which a script
+# writes near its end, and for the top's LEF, written last.
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES     := $(patsubst layout/%.tcl,%,$(wildcard layout/vb_*.tcl))
+TOP        := virga_bias
 
 .PHONY: layout layout-png
 
@@ -143,20 +146,24 @@ layout:
 	@rm -rf build/layout
 	@mkdir -p build/layout
 	@status=0; \
-	for leaf in $(LEAVES); do \
-	  PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$leaf.tcl \
-	    < /dev/null > build/layout/$$leaf.log 2>&1; \
-	  if grep -q 'Error' build/layout/$$leaf.log || [ ! -f build/layout/$$leaf.gds ]; then \
-	    cat build/layout/$$leaf.log; echo "layout/$$leaf.tcl failed"; status=1; fi; \
+	for cell in $(LEAVES) $(TOP); do \
+	  PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl \
+	    < /dev/null > build/layout/$$cell.log 2>&1; \
+	  if grep -q 'Error' build/layout/$$cell.log || [ ! -f build/layout/$$cell.gds ]; then \
+	    cat build/layout/$$cell.log; echo "layout/$$cell.tcl failed"; status=1; fi; \
 	done; \
+	if [ $$status = 0 ] && [ ! -f build/layout/$(TOP).lef ]; then \
+	  cat build/layout/$(TOP).log; echo "layout/$(TOP).tcl wrote no LEF"; status=1; fi; \
 	exit $$status
 
-# The six leaves in rows, in the order of the list, and the core alone.
+# The six leaves in rows, in the order of the list, the core alone and the
+# whole macro.
 PNG_LEAVES := vb_output_mirror vb_core vb_pmirror vb_startup vb_cascode_bias vb_trim_switch
 
 layout-png: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/layout/vb_core.gds doc/vb_core_layout.png
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py $(PNG_LEAVES:%=build/layout/%.gds) doc/leaves_layout.png
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/layout/$(TOP).gds doc/$(TOP)_layout.png
 
 # CROSSINGS
 # Outside CI: the shortest benches once at the crossings of the supply,

@@ -79,3 +79,33 @@ proc finish {cell} {
     save $cell
     gds write $cell
 }
+
+# STACKS
+# Vias from metal level "from" up to level "to" at (x, y), each with the pads
+# that the kit wants: via1 and via2 pads run 0.085 um past the cut along the
+# wire (h or v), via3 pads 0.09 um, and a metal3 pad is long enough for the
+# 0.24 um2 of met3.6 on its own. The metal4 pad is square, for a wire of any
+# direction. Every pad goes down before the first cut, because paint laid over
+# a cut can take its place.
+proc stack {x y from to {along h}} {
+    set vias {
+        1 {via1 0.26 metal1 0.26 0.32 metal2 0.26 0.32}
+        2 {via2 0.28 metal2 0.28 0.37 metal3 0.34 0.71}
+        3 {via3 0.32 metal3 0.34 0.71 metal4 0.34 0.34}
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        lassign [dict get $vias $level] cut size lower across1 long1 upper across2 long2
+        foreach {layer across long} [list $lower $across1 $long1 $upper $across2 $long2] {
+            if {$along eq "h"} {
+                set dx [expr {$long / 2.0}]; set dy [expr {$across / 2.0}]
+            } else {
+                set dx [expr {$across / 2.0}]; set dy [expr {$long / 2.0}]
+            }
+            rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        lassign [dict get $vias $level] cut size
+        square $cut $x $y $size
+    }
+}

@@ -1,0 +1,426 @@
+source layout/primitives.tcl
+file mkdir build/layout
+cd build/layout
+
+# Magic's load reads a cell left from an earlier run and paints over it.
+file delete -force virga_bias.mag
+
+proc fail {message} {
+    puts "Error: $message"
+    quit -noprompt
+}
+
+# LEAVES
+# Each leaf comes from its own drawing in build/layout: its size from the cell
+# and its ports from the labels of its .mag, so a leaf that grows moves the
+# floorplan and its routes with it.
+proc leaf_box {cell} {
+    load $cell
+    select top cell
+    return [lmap value [box values] {expr {$value / 200.0}}]
+}
+
+proc leaf_labels {cell} {
+    set handle [open $cell.mag]
+    set labels {}
+    while {[gets $handle line] >= 0} {
+        if {[lindex $line 0] eq "rlabel"} {
+            lassign $line - layer x1 y1 x2 y2 - name
+            dict set labels $name [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+        }
+    }
+    close $handle
+    return $labels
+}
+
+proc leaf_rects {cell layers} {
+    set handle [open $cell.mag]
+    set rects {}
+    set layer ""
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line - layer]} continue
+        if {[lindex $line 0] eq "rect" && $layer in $layers} {
+            lappend rects [lmap value [lrange $line 1 4] {expr {$value / 200.0}}]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+# Leaf box and points as placed: h mirrors left to right, 270 turns a quarter
+# anticlockwise (Magic's 270).
+proc turned {box orient} {
+    lassign $box x1 y1 x2 y2
+    switch -- $orient {
+        ""  { list $x1 $y1 $x2 $y2 }
+        h   { list [expr {-$x2}] $y1 [expr {-$x1}] $y2 }
+        270 { list [expr {-$y2}] $x1 [expr {-$y1}] $x2 }
+    }
+}
+
+proc to_top {cell x y} {
+    global origin orient
+    lassign $origin($cell) ox oy
+    switch -- $orient($cell) {
+        ""  { list [expr {$ox + $x}] [expr {$oy + $y}] }
+        h   { list [expr {$ox - $x}] [expr {$oy + $y}] }
+        270 { list [expr {$ox - $y}] [expr {$oy + $x}] }
+    }
+}
+
+# pin_at: a port label of a leaf moved by (dx, dy) along its own wire, in the
+# leaf's coordinates, returned in the top's
+proc pin_at {cell name {dx 0} {dy 0}} {
+    global labels
+    if {![dict exists $labels($cell) $name]} { fail "$cell has no label $name" }
+    lassign [dict get $labels($cell) $name] x y
+    to_top $cell [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+set leaves {
+    vb_output_mirror h
+    vb_core          {}
+    vb_pmirror       {}
+    vb_startup       270
+    vb_cascode_bias  {}
+    vb_trim_switch   {}
+}
+foreach {cell turn} $leaves {
+    set orient($cell) $turn
+    set extent($cell) [turned [leaf_box $cell] $turn]
+    set labels($cell) [leaf_labels $cell]
+    lassign $extent($cell) x1 y1 x2 y2
+    set width($cell) [expr {$x2 - $x1}]
+    set height($cell) [expr {$y2 - $y1}]
+}
+
+# The enable leaf is not drawn yet: its slot in the top row is kept free.
+set enable_width 40.0
+set enable_height 26.0
+
+load virga_bias
+
+proc put {cell left bottom} {
+    global origin extent orient
+    lassign $extent($cell) x1 y1
+    set ox [expr {$left - $x1}]
+    set oy [expr {$bottom - $y1}]
+    set origin($cell) [list $ox $oy]
+    place $cell $ox $oy $orient($cell)
+}
+
+proc left {cell} { global origin extent; expr {[lindex $origin($cell) 0] + [lindex $extent($cell) 0]} }
+proc right {cell} { global origin extent; expr {[lindex $origin($cell) 0] + [lindex $extent($cell) 2]} }
+proc bottom {cell} { global origin extent; expr {[lindex $origin($cell) 1] + [lindex $extent($cell) 1]} }
+proc top {cell} { global origin extent; expr {[lindex $origin($cell) 1] + [lindex $extent($cell) 3]} }
+
+# FLOORPLAN
+# From the edge inwards: the VSS ring over the p+ tap ring, the VDD ring, then
+# the leaves. Three rows: the output mirror, turned so that its gate lines face
+# the trim switch, along the bottom; vb_core and vb_pmirror above it, tops
+# level; the start-up, cascode bias, enable and trim switch leaves on top.
+# Channel 2 between the upper rows holds the bus of the nets that set the
+# current, channel 3 above the top row the trim and enable lines.
+set ring_width  1.5
+set vdd_inner   3.6                      ;# inner edge of the VDD ring from the edge
+set margin      4.6                      ;# edge to the leaves
+set spacing     3.0                      ;# between leaves in a row
+set pitch       1.0                      ;# channel tracks
+set track_width 0.4
+
+set macro_width [expr {2 * $margin + $width(vb_output_mirror)}]
+put vb_output_mirror $margin $margin
+
+set row1_bottom [expr {[top vb_output_mirror] + 2.0}]
+set row1_height [expr {max($height(vb_core), $height(vb_pmirror))}]
+set row1_top [expr {$row1_bottom + $row1_height}]
+put vb_core $margin $row1_bottom
+put vb_pmirror [expr {[right vb_core] + $spacing}] [expr {$row1_top - $height(vb_pmirror)}]
+
+set bus {VDD N1 NR NG PG PC NC IIN}
+set bus_bottom [expr {$row1_top + 1.2}]
+foreach net $bus index [lsearch -all $bus *] {
+    set track_y($net) [expr {$bus_bottom + $index * $pitch}]
+}
+set row2_bottom [expr {$bus_bottom + ([llength $bus] - 1) * $pitch + 1.2}]
+
+set trim_left [expr {$macro_width - $margin - $width(vb_trim_switch)}]
+put vb_trim_switch $trim_left $row2_bottom
+set enable_left [expr {$trim_left - $spacing - $enable_width}]
+set cascode_left [expr {$enable_left - $spacing - $width(vb_cascode_bias)}]
+put vb_cascode_bias $cascode_left $row2_bottom
+put vb_startup [expr {$cascode_left - $spacing - $width(vb_startup)}] $row2_bottom
+set row2_height [expr {max($height(vb_startup), $height(vb_cascode_bias), $height(vb_trim_switch), $enable_height)}]
+set row2_top [expr {$row2_bottom + $row2_height}]
+
+set lines {EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ARM}
+set lines_bottom [expr {$row2_top + 1.2}]
+foreach net $lines index [lsearch -all $lines *] {
+    set track_y($net) [expr {$lines_bottom + $index * $pitch}]
+}
+set macro_height [expr {$lines_bottom + ([llength $lines] - 1) * $pitch + 1.0 + $vdd_inner}]
+set W $macro_width
+set H $macro_height
+
+# WIRES
+# Horizontal runs on metal3 outside the leaves, vertical runs on metal4, which
+# no leaf uses, so a metal4 wire may cross any leaf.
+proc m3_run {x1 x2 y} {
+    global track_width
+    set h [expr {$track_width / 2.0}]
+    rect metal3 [expr {min($x1, $x2) - 0.25}] [expr {$y - $h}] [expr {max($x1, $x2) + 0.25}] [expr {$y + $h}]
+}
+proc m4_run {x y1 y2} {
+    rect metal4 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.17}] [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.17}]
+}
+
+# drop: from a point on a leaf's wire of metal "level" up to metal4, then on
+# metal4 to a channel track, where a via3 lands on the track
+proc drop {point level along net} {
+    global track_y
+    lassign $point x y
+    if {$level < 4} { stack $x $y $level 4 $along }
+    m4_run $x $y $track_y($net)
+    stack $x $track_y($net) 3 4
+    lappend ::track_x($net) $x
+}
+
+# RINGS
+# VSS outside, VDD inside, each with metal3 sides along the bottom and top and
+# metal4 sides left and right, joined by via3 in the corners.
+proc ring_of {inner outer} {
+    global W H
+    foreach y1 [list $inner [expr {$H - $outer}]] {
+        rect metal3 $inner $y1 [expr {$W - $inner}] [expr {$y1 + $outer - $inner}]
+    }
+    foreach x1 [list $inner [expr {$W - $outer}]] {
+        rect metal4 $x1 $inner [expr {$x1 + $outer - $inner}] [expr {$H - $inner}]
+    }
+    foreach x1 [list $inner [expr {$W - $outer}]] {
+        foreach y1 [list $inner [expr {$H - $outer}]] {
+            rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x1 + $outer - $inner - 0.2}] [expr {$y1 + $outer - $inner - 0.2}]
+        }
+    }
+}
+ring_of 0.0 $ring_width
+ring_of [expr {$vdd_inner - $ring_width}] $vdd_inner
+set vss_mid [expr {$ring_width / 2.0}]
+set vdd_mid [expr {$vdd_inner - $ring_width / 2.0}]
+
+# p+ tap ring under the VSS ring, tied to it every 10 um. The right side stops
+# short of channel 3, where the trim and enable lines cross the ring on metal3.
+ring [expr {$W / 2.0}] [expr {$H / 2.0}] [expr {$W - $ring_width}] [expr {$H - $ring_width}]
+for {set x 10.0} {$x < $W - 5.0} {set x [expr {$x + 10.0}]} {
+    stack $x $vss_mid 1 3 h
+    stack $x [expr {$H - $vss_mid}] 1 3 h
+}
+for {set y 10.0} {$y < $H - 5.0} {set y [expr {$y + 10.0}]} {
+    stack $vss_mid $y 1 4 v
+    if {$y < $row2_top} { stack [expr {$W - $vss_mid}] $y 1 4 v }
+}
+
+# PLACEMENT CHECKS
+# The trim lines reach the output mirror's gate columns beside vb_pmirror.
+set om_columns {}
+foreach net {IIN NC CG4 CG3 CG2 CG1 CG0} {
+    set column_x($net) [lindex [pin_at vb_output_mirror $net] 0]
+}
+if {[right vb_pmirror] + 3.0 > $column_x(CG4)} { fail "vb_pmirror reaches the trim lines beside it" }
+if {[right vb_cascode_bias] + $spacing > $enable_left || [left vb_startup] < $margin} { fail "the top row does not fit" }
+
+# VSS INTO THE LEAVES
+# Metal1 bridges from the guard rings of vb_core and vb_output_mirror to the
+# tap ring, under the VDD ring.
+proc bridge {x1 y1 x2 y2} { rect metal1 $x1 $y1 $x2 $y2 }
+set core_ring [expr {[left vb_core] + 0.265}]
+foreach fraction {0.2 0.5 0.8} {
+    set y [expr {[bottom vb_core] + $fraction * $height(vb_core)}]
+    bridge $vss_mid [expr {$y - 0.25}] $core_ring [expr {$y + 0.25}]
+}
+set om_ring_bottom [expr {[bottom vb_output_mirror] + 0.265}]
+set om_ring_left [expr {[left vb_output_mirror] + 0.265}]
+set om_ring_right [expr {[right vb_output_mirror] - 0.265}]
+foreach fraction {0.1 0.3 0.5 0.7 0.9} {
+    set x [expr {[left vb_output_mirror] + $fraction * $width(vb_output_mirror)}]
+    bridge [expr {$x - 0.25}] $vss_mid [expr {$x + 0.25}] $om_ring_bottom
+    set y [expr {[bottom vb_output_mirror] + $fraction * $height(vb_output_mirror)}]
+    bridge $vss_mid [expr {$y - 0.25}] $om_ring_left [expr {$y + 0.25}]
+    bridge $om_ring_right [expr {$y - 0.25}] [expr {$W - $vss_mid}] [expr {$y + 0.25}]
+}
+
+# TAP STRIP UNDER VB_PMIRROR
+# vb_pmirror has no substrate tap of its own, so a p+ strip runs below its well
+# and joins the guard ring of vb_core.
+set strip_y [expr {[bottom vb_pmirror] - 1.6}]
+set strip_left [expr {[right vb_core] - 0.265}]
+set strip_right [expr {[right vb_pmirror] + 1.0}]
+rect psd [expr {$strip_left - 0.085}] [expr {$strip_y - 0.085}] $strip_right [expr {$strip_y + 0.085}]
+rect psc [expr {$strip_left + 1.0}] [expr {$strip_y - 0.085}] [expr {$strip_right - 1.0}] [expr {$strip_y + 0.085}]
+rect li [expr {$strip_left - 0.085}] [expr {$strip_y - 0.085}] $strip_right [expr {$strip_y + 0.085}]
+rect metal1 [expr {$strip_left - 0.115}] [expr {$strip_y - 0.17}] $strip_right [expr {$strip_y + 0.17}]
+for {set x [expr {$strip_left + 1.5}]} {$x < $strip_right - 1.0} {set x [expr {$x + 1.0}]} {
+    square mcon $x $strip_y 0.17
+}
+
+# VDD INTO THE LEAVES
+# The lowest track of channel 2 is VDD, from one side of the ring to the other.
+m3_run $vdd_mid [expr {$W - $vdd_mid}] $track_y(VDD)
+foreach x [list $vdd_mid [expr {$W - $vdd_mid}]] {
+    stack $x $track_y(VDD) 3 4
+}
+drop [pin_at vb_core VDD -50.5] 2 h VDD
+drop [pin_at vb_pmirror VDD 54.5] 2 h VDD
+
+# strap: metal4 from the top side of a ring down to a point of a leaf's ring
+# or rail of metal "level"
+proc strap {net point level along} {
+    global H vss_mid vdd_mid
+    lassign $point x y
+    set ring_y [expr {$H - ($net eq "VSS" ? $vss_mid : $vdd_mid)}]
+    stack $x $ring_y 3 4
+    m4_run $x $ring_y $y
+    if {$level < 4} { stack $x $y $level 4 $along }
+}
+strap VDD [pin_at vb_startup VDD 24.2 -1.52] 1 h
+strap VSS [pin_at vb_startup VSS 24.2 30.155] 1 h
+strap VDD [pin_at vb_cascode_bias VDD -5.0] 1 h
+strap VSS [pin_at vb_cascode_bias VSS 9.0 3.6] 1 v
+strap VDD [pin_at vb_trim_switch VDD 10.5] 3 h
+strap VSS [pin_at vb_trim_switch VSS 12.0] 3 h
+
+# CORE ROW TO THE BUS
+# Every point lies on the port's own wire, clear of that wire's vias.
+drop [pin_at vb_core D2] 1 v PG
+drop [pin_at vb_core N1 51.48] 1 h N1
+drop [pin_at vb_core NR 14.0] 2 h NR
+drop [pin_at vb_core NG 30.0] 2 h NG
+drop [pin_at vb_pmirror PG -4.0] 2 h PG
+drop [pin_at vb_pmirror PC 4.0] 2 h PC
+drop [pin_at vb_pmirror N1 5.645] 2 h N1
+drop [pin_at vb_pmirror NR 5.645] 2 h NR
+drop [pin_at vb_pmirror NG 5.645] 2 h NG
+drop [pin_at vb_pmirror NC] 2 h NC
+
+# TOP ROW TO THE BUS
+drop [pin_at vb_startup PG 0 -11.5] 2 h PG
+drop [pin_at vb_startup PC 0 -16.5] 2 h PC
+drop [pin_at vb_startup NR 0 -4.15] 2 h NR
+drop [pin_at vb_startup NG] 2 h NG
+drop [pin_at vb_cascode_bias PC 7.145 -7.14] 2 v PC
+drop [pin_at vb_cascode_bias NC] 1 v NC
+drop [pin_at vb_trim_switch NC -15.8] 3 h NC
+
+# IIN AND NC TO THE OUTPUT MIRROR
+# Two tracks just above the output mirror, from vb_pmirror to the tops of the
+# mirror's IIN and NC columns.
+set track_y(IIN_LOW) [expr {[top vb_output_mirror] + 0.8}]
+set track_y(NC_LOW) [expr {$track_y(IIN_LOW) + $pitch}]
+drop [pin_at vb_pmirror IIN 93.645] 2 h IIN_LOW
+m4_run [lindex [pin_at vb_pmirror IIN 93.645] 0] [lindex [pin_at vb_pmirror IIN 93.645] 1] $track_y(IIN)
+stack [lindex [pin_at vb_pmirror IIN 93.645] 0] $track_y(IIN) 3 4
+lappend track_x(IIN) [lindex [pin_at vb_pmirror IIN 93.645] 0]
+lassign [pin_at vb_pmirror NC] x y
+m4_run $x $y $track_y(NC_LOW)
+stack $x $track_y(NC_LOW) 3 4
+lappend track_x(NC_LOW) $x
+
+# column_top: upper end of a metal3 column of the output mirror through its label
+proc column_top {net} {
+    global labels
+    lassign [dict get $labels(vb_output_mirror) $net] x y
+    set spans {}
+    foreach rect [leaf_rects vb_output_mirror {metal3 via2 via3}] {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 <= $x && $x <= $x2} { lappend spans [list $y1 $y2] }
+    }
+    set end $y
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span y1 y2
+        if {$y1 <= $end && $y2 > $end} { set end $y2 }
+    }
+    return [to_top vb_output_mirror $x [expr {$end - 0.2}]]
+}
+foreach {net track} {IIN IIN_LOW NC NC_LOW} {
+    lassign [column_top $net] x y
+    stack $x $y 3 4 v
+    m4_run $x $y $track_y($track)
+    stack $x $track_y($track) 3 4
+    lappend track_x($track) $x
+}
+
+# TRIM SWITCH TO THE OUTPUT MIRROR
+# Each bit line leaves the trim switch at its lower edge on metal2, turns onto
+# a channel 2 track right of the bus, and runs down beside vb_pmirror on metal4
+# to the top of its column.
+foreach bit {4 3 2 1 0} track {N1 NR NG PG PC} {
+    lassign [pin_at vb_trim_switch CG$bit] x y
+    set ty $track_y($track)
+    rect metal2 [expr {$x - 0.16}] [expr {$ty - 0.185}] [expr {$x + 0.16}] $y
+    stack $x $ty 2 3 v
+    lassign [column_top CG$bit] cx cy
+    m3_run $x $cx $ty
+    stack $cx $ty 3 4
+    m4_run $cx $ty $cy
+    stack $cx $cy 3 4 v
+}
+
+# BUS
+foreach net [lrange $bus 1 end] {
+    if {![info exists track_x($net)]} continue
+    set xs [lsort -real $track_x($net)]
+    m3_run [lindex $xs 0] [lindex $xs end] $track_y($net)
+}
+foreach net {IIN_LOW NC_LOW} {
+    set xs [lsort -real $track_x($net)]
+    m3_run [lindex $xs 0] [lindex $xs end] $track_y($net)
+}
+
+# OUTPUTS
+# Straight down from the bottom of their columns to the lower edge, IOUTB moved
+# out by 2.5 um so that a VSS shield runs between them.
+lassign [pin_at vb_output_mirror IOUTA] xa ya
+lassign [pin_at vb_output_mirror IOUTB] xb yb
+set xb_out [expr {$xb - 1.865}]
+stack $xa $ya 3 4 v
+stack $xb $yb 3 4 v
+m4_run $xa $ya 0.17
+rect metal4 [expr {$xb_out - 0.17}] [expr {$yb - 0.17}] [expr {$xb + 0.17}] [expr {$yb + 0.17}]
+m4_run $xb_out $yb 0.17
+set shield_x [expr {($xa + $xb_out) / 2.0}]
+m4_run $shield_x $vss_mid [expr {min($ya, $yb) - 0.5}]
+stack $shield_x $vss_mid 3 4
+
+# TRIM PINS
+# TRIM4 to TRIM0 leave the trim switch at its upper edge on metal2 and run on
+# metal3 to the right edge.
+foreach bit {4 3 2 1 0} {
+    lassign [pin_at vb_trim_switch TRIM$bit] x y
+    set ty $track_y(TRIM$bit)
+    rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$ty + 0.185}]
+    stack $x $ty 2 3 v
+    rect metal3 [expr {$x - 0.25}] [expr {$ty - 0.2}] $W [expr {$ty + 0.2}]
+}
+
+# PINS
+# Every pin is labelled on its metal at the edge: VDD and VSS at the top, the
+# outputs at the bottom, TRIM4 to TRIM0 and EN on the right.
+set vdd_pin_x [expr {$W / 2.0}]
+stack $vdd_pin_x [expr {$H - $vdd_mid}] 3 4
+rect metal4 [expr {$vdd_pin_x - 1.0}] [expr {$H - $vdd_mid}] [expr {$vdd_pin_x + 1.0}] $H
+tag VDD metal4 $vdd_pin_x [expr {$H - 0.2}] 1
+tag VSS metal3 [expr {$vdd_pin_x + 10.0}] [expr {$H - 0.2}] 1
+tag IOUTA metal4 $xa 0.2 1
+tag IOUTB metal4 $xb_out 0.2 1
+foreach bit {4 3 2 1 0} {
+    tag TRIM$bit metal3 [expr {$W - 0.2}] $track_y(TRIM$bit) 1
+}
+
+# OUTLINE
+# The kit's ring procedure fixes the cell's box to the ring's centre line, which
+# would cut the pins and the rings out of the LEF, so the box is the whole
+# outline again.
+property FIXED_BBOX "0 0 [u $W] [u $H]"
+
+finish virga_bias
+lef write -hide
+quit -noprompt
