@@ -34,12 +34,31 @@ set strip_dy -3.0
 proc origin_x {column} { global pitch_x columns; expr {($column - ($columns - 1) / 2.0) * $pitch_x - 1.36} }
 proc origin_y {row} { global pitch_y rows; expr {($row - ($rows - 1) / 2.0) * $pitch_y} }
 
-# Tracks on metal2, from the row origin. IIN runs over the mirror gate pads.
-# The outputs, held by the next stage, lie next to IIN and the switched CG
-# lines further up, with NC between CG3 and CG4, because those two switch in
-# opposite directions from code 15 to 16. Less of the charge that a code change
-# dumps then couples into IIN and NC, where it settles slowest.
-set track_dy {IIN 2.12 IOUTA 2.9 IOUTB 3.5 CG0 4.1 CG1 4.7 CG2 5.3 CG3 5.9 NC 6.5 CG4 7.1}
+# Tracks on metal2, from the row origin. IIN runs over the mirror gate pads
+# and the switched CG lines further up, with NC between CG3 and CG4, because
+# those two switch in opposite directions from code 15 to 16. Less of the
+# charge that a code change dumps then couples into IIN and NC, where it
+# settles slowest.
+set track_dy {IIN 2.12 CG0 4.1 CG1 4.7 CG2 5.3 CG3 5.9 NC 6.5 CG4 7.1}
+
+# The outputs run on metal3 over the units, each taken from its cascode drain
+# contact by a stacked via, between VSS tracks on metal3 and over a VSS plane
+# on metal2 that covers the mirror gates. No output wire passes under IIN or
+# beside a gate line. Magic counts fringe from a metal3 wire to IIN across the
+# plane's edge out to 8 um, so IOUTA keeps 1.2 um below the plane's top with a
+# VSS cover between it and IIN. The cover also ties the metal2 VSS track that
+# keeps IIN apart from the CG lines.
+
+# The plane is cut in two, because metal2 over 3 um wide needs 0.28 um to its
+# neighbours.
+set output_dy {IOUTA 0.6 IOUTB -0.7}
+set shield_dy  {-0.05 -1.35}             ;# VSS tracks between and below the outputs
+set cover_dy   {1.1 3.06}                ;# VSS cover over IIN, metal3
+set guard_dy   2.9                       ;# VSS track between IIN and CG0, metal2
+set plane_dy   {-1.14 1.82}              ;# 0.14 um below the IIN track
+set lower_dy   {-2.7 -1.28}              ;# rest of the mirror gates
+set drain_via  0.895                     ;# cascode drain contact from its origin
+set drain_bottom -0.155
 
 # UNIT PLAN
 # Active cells are (i, j) with i from 0 to 25 and j from 0 to 5. The input
@@ -153,7 +172,7 @@ proc riser {x y1 y2} { rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 
 proc unit {column row nets} {
     global contact_x diff_bottom pad_y pad_top cascode_dx cascode_dy cascode_s cascode_d
-    global strip_dy track_dy net_x
+    global strip_dy track_dy output_dy drain_via net_x stacks
     set x [origin_x $column]
     set y [origin_y $row]
     set cx [expr {$x + $cascode_dx}]
@@ -176,7 +195,14 @@ proc unit {column row nets} {
 
     via1 $x [expr {$y + $pad_y}] h
     lappend net_x($row,IIN) $x
-    foreach net $nets riser_x [list $cx $drain_x] from [list [expr {$y + $pad_top}] $cy] {
+    lassign $nets gate drain
+    set risers [list $gate $cx [expr {$y + $pad_top}]]
+    if {[dict exists $output_dy $drain]} {
+        lappend stacks($row,$drain) [expr {$cx + $drain_via}]
+    } else {
+        lappend risers $drain $drain_x $cy
+    }
+    foreach {net riser_x from} $risers {
         set track_y [expr {$y + [dict get $track_dy $net]}]
         riser $riser_x $from [expr {$track_y + 0.16}]
         via1 $riser_x $track_y
@@ -199,8 +225,6 @@ foreach net {IIN NC CG4 CG3 CG2 CG1 CG0} {
     dict set column_x $net [expr {$left_edge - 1.5 - $k}]
     incr k
 }
-dict set column_x IOUTA [expr {$right_edge + 1.0}]
-dict set column_x IOUTB [expr {$right_edge + 2.0}]
 
 dict for {net x} $column_x {
     set ys {}
@@ -215,6 +239,92 @@ dict for {net x} $column_x {
     rect metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
     set label_y($net) [expr {[lindex $ys 0] - 0.35}]
 }
+
+# OUTPUTS
+# Each row has its plane with a hole round every output via, landing on the
+# source contact of every unit, and its metal3 tracks over it. On the right the
+# outputs meet their metal3 columns with a VSS column between them, IOUTB
+# passing under the IOUTA column on metal2.
+proc clear {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    erase $layer
+}
+proc m3_track {x1 x2 y} { rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
+proc m2_pad {x y} { rect metal2 [expr {$x - 0.25}] [expr {$y - 0.16}] [expr {$x + 0.25}] [expr {$y + 0.16}] }
+
+set output_column_x [dict create IOUTA [expr {$right_edge + 1.0}] IOUTB [expr {$right_edge + 3.0}]]
+set shield_column_x [expr {$right_edge + 2.0}]
+set row_left   [expr {[origin_x 0] - 3.6}]
+set row_right  [expr {$right_edge + 0.55}]      ;# 0.3 um short of the IOUTA column
+set plane_right [expr {$right_edge - 0.3}]
+set drop_x     [expr {$right_edge + 0.3}]       ;# IOUTB from metal3 to metal2
+set shield_ys  {}
+set output_ys  {IOUTA {} IOUTB {}}
+
+for {set row 1} {$row < $rows - 1} {incr row} {
+    set y [origin_y $row]
+    lassign $plane_dy plane_bottom plane_top
+    lassign $cover_dy cover_bottom cover_top
+    set low_y [expr {$y + [dict get $output_dy IOUTB]}]
+
+    # plane, with an arm under the VSS column above the IOUTB wire
+    rect metal2 $row_left [expr {$y + $plane_bottom}] $plane_right [expr {$y + $plane_top}]
+    rect metal2 $row_left [expr {$y + [lindex $lower_dy 0]}] $plane_right [expr {$y + [lindex $lower_dy 1]}]
+    rect metal2 $plane_right [expr {$low_y + 0.4}] [expr {$shield_column_x + 0.25}] [expr {$y + $plane_top}]
+    dict for {net dy} $output_dy {
+        foreach x $stacks($row,$net) {
+            clear metal2 [expr {$x - 0.39}] [expr {$y + $dy - 0.3}] [expr {$x + 0.39}] [expr {$y + $dy + 0.3}]
+        }
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [origin_x $column]
+        via1 [expr {$x - $contact_x}] [expr {$y + 1.25}]
+        via1 [expr {$x - $contact_x}] [expr {$y - 1.5}]
+        via2 $x [expr {$y + [lindex $shield_dy 0]}]
+        via2 $x [expr {$y - 1.55}]
+        via2 $x [expr {$y + 1.5}]
+        via2 $x [expr {$y + $guard_dy}]
+    }
+
+    # output stacks and tracks
+    dict for {net dy} $output_dy {
+        set track_y [expr {$y + $dy}]
+        foreach x $stacks($row,$net) {
+            if {$dy < $drain_bottom} {
+                rect metal1 [expr {$x - 0.13}] [expr {$y + $drain_bottom}] [expr {$x + 0.13}] [expr {$track_y - 0.16}]
+            }
+            via1 $x $track_y
+            m2_pad $x $track_y
+            via2 $x $track_y
+        }
+        set first [expr {[tcl::mathfunc::min {*}$stacks($row,$net)] - 0.17}]
+        set last [expr {$net eq "IOUTA" ? [dict get $output_column_x IOUTA] : $drop_x}]
+        m3_track $first [expr {$last + 0.15}] $track_y
+        dict lappend output_ys $net $track_y
+    }
+    via2 $drop_x $low_y
+    rect metal2 [expr {$drop_x - 0.25}] [expr {$low_y - 0.16}] [expr {[dict get $output_column_x IOUTB] + 0.25}] [expr {$low_y + 0.16}]
+    via2 [dict get $output_column_x IOUTB] $low_y
+
+    # VSS tracks and cover
+    foreach dy $shield_dy {
+        m3_track $row_left $row_right [expr {$y + $dy}]
+    }
+    rect metal3 $row_left [expr {$y + $cover_bottom}] $row_right [expr {$y + $cover_top}]
+    rect metal2 $row_left [expr {$y + $guard_dy - 0.16}] $row_right [expr {$y + $guard_dy + 0.16}]
+    via2 $shield_column_x [expr {$y + 1.3}]
+    lappend shield_ys [expr {$y + 1.3}]
+}
+
+dict for {net x} $output_column_x {
+    set ys [dict get $output_ys $net]
+    rect metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
+    dict set column_x $net $x
+    set label_y($net) [expr {[lindex $ys 0] - 0.35}]
+}
+rect metal3 [expr {$shield_column_x - 0.15}] [expr {[lindex $shield_ys 0] - 0.5}] \
+    [expr {$shield_column_x + 0.15}] [expr {[lindex $shield_ys end] + 0.5}]
 
 # LABELS
 # Ports in the order of the subcircuit.
