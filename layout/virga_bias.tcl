@@ -376,18 +376,20 @@ foreach net {IIN_LOW NC_LOW} {
 }
 
 # OUTPUTS
-# Straight down from the bottom of their columns to the lower edge, IOUTB moved
-# out by 2.5 um so that a VSS shield runs between them.
+# Each column runs on down on metal3, clear of the mirror's VSS tracks that end
+# beside its lowest row, to a via3; from there straight down on metal4 to the
+# lower edge, with a VSS shield on metal4 between the two.
 lassign [pin_at vb_output_mirror IOUTA] xa ya
 lassign [pin_at vb_output_mirror IOUTB] xb yb
-set xb_out [expr {$xb - 1.865}]
-stack $xa $ya 3 4 v
-stack $xb $yb 3 4 v
-m4_run $xa $ya 0.17
-rect metal4 [expr {$xb_out - 0.17}] [expr {$yb - 0.17}] [expr {$xb + 0.17}] [expr {$yb + 0.17}]
-m4_run $xb_out $yb 0.17
-set shield_x [expr {($xa + $xb_out) / 2.0}]
-m4_run $shield_x $vss_mid [expr {min($ya, $yb) - 0.5}]
+if {abs($xa - $xb) < 1.3} { fail "IOUTA and IOUTB leave no room for a shield" }
+set out_y [expr {min($ya, $yb) - 1.5}]
+foreach x [list $xa $xb] y [list $ya $yb] {
+    rect metal3 [expr {$x - 0.15}] $out_y [expr {$x + 0.15}] $y
+    stack $x $out_y 3 4 v
+    m4_run $x $out_y 0.17
+}
+set shield_x [expr {($xa + $xb) / 2.0}]
+m4_run $shield_x $vss_mid $out_y
 stack $shield_x $vss_mid 3 4
 
 # TRIM PINS
@@ -410,7 +412,7 @@ rect metal4 [expr {$vdd_pin_x - 1.0}] [expr {$H - $vdd_mid}] [expr {$vdd_pin_x +
 tag VDD metal4 $vdd_pin_x [expr {$H - 0.2}] 1
 tag VSS metal3 [expr {$vdd_pin_x + 10.0}] [expr {$H - 0.2}] 1
 tag IOUTA metal4 $xa 0.2 1
-tag IOUTB metal4 $xb_out 0.2 1
+tag IOUTB metal4 $xb 0.2 1
 foreach bit {4 3 2 1 0} {
     tag TRIM$bit metal3 [expr {$W - 0.2}] $track_y(TRIM$bit) 1
 }
