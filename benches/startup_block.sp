@@ -13,8 +13,9 @@ vpg PG 0 {vdd - 0.95 * (1 - kick)}
 vpc PC 0 {vdd - 1.14 * (1 - kick)}
 vnr NR 0 {0.74 * (1 - kick)}
 vng NG 0 0.6 $ no device on NG
+varm ARM 0 0 $ enabled, as vb_enable leaves it with EN high
 
-Xdut VDD VSS PG PC NR NG vb_startup
+Xdut VDD VSS PG PC NR NG ARM vb_startup
 
 * OFF starts at VDD, as the release leaves it. From zero the latch arms and
 * reads the kick state instead.
@@ -39,15 +40,20 @@ echo "off_drop_v = $&off_drop_v"
 echo "kick_v = $&kick_v"
 
 * KICK
+* The pull-up current passes the series switch XE, whose drop is read on VU.
 alterparam kick=1
 reset
-save i(vpg) i(vpc)
+save v(vdd) v(xdut.vu) i(vpg) i(vpc)
 tran 1u 1m
 meas tran kick_pg avg i(vpg) from=0.9m to=1m
 meas tran kick_pc avg i(vpc) from=0.9m to=1m
+meas tran kick_supply avg v(vdd) from=0.9m to=1m
+meas tran kick_vu avg v(xdut.vu) from=0.9m to=1m
 let kick_pg_na = -kick_pg * 1e9
 let kick_pc_na = -kick_pc * 1e9
+let series_drop_mv = (kick_supply - kick_vu) * 1e3
 echo "kick_pg_na = $&kick_pg_na"
 echo "kick_pc_na = $&kick_pc_na"
+echo "series_drop_mv = $&series_drop_mv"
 .endc
 .end

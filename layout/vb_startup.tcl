@@ -7,6 +7,8 @@ device vb_startup_clamp_n {w 2 l 6 nf 1}
 device vb_startup_pullup  {w 0.75 l 16 nf 1} pfet_01v8
 device vb_startup_clamp_p {w 2 l 6 nf 1} pfet_01v8
 device vb_startup_cascode {w 2 l 3 nf 1} pfet_01v8
+device vb_startup_series  {w 2 l 1.5 nf 1} pfet_01v8
+device vb_startup_arm     {w 0.75 l 3 nf 1}
 
 load vb_startup
 
@@ -20,6 +22,8 @@ set cells {
     vb_startup_pullup  p 16 0.75
     vb_startup_clamp_p p 6  2
     vb_startup_cascode p 3  2
+    vb_startup_series  p 1.5 2
+    vb_startup_arm     n 3  0.75
 }
 foreach {cell type length width} $cells {
     set contact_x($cell) [expr {$length / 2.0 + 0.145}]
@@ -31,26 +35,52 @@ foreach {cell type length width} $cells {
 
 # FLOORPLAN
 # One column of devices with their contacts at the sides of the column. Nets
-# run on metal2 tracks beside the column and reach the devices on metal1.
+# run on metal2 tracks beside the column and reach the devices on metal1. A net
+# with a track on each side (VU) takes the one on the contact's side, and a
+# metal3 bridge joins the two.
 set pitch   3.0
-set ring_x  12.4
+set ring_x  13.1
 set track_x(S)    -9.0
 set track_x(s2)   -9.0
 set track_x(PG)   -9.7
 set track_x(OFF)  -10.4
 set track_x(PC)   -11.1
+set track_x(VU)   {-11.8 9.7}
 set track_x(s1)   9.0
 set track_x(s3)   9.0
 set track_x(copy) 9.0
 set track_x(NR)   9.7
 set track_x(c1)   10.4
-foreach net [array names track_x] { set track_y($net) {} }
+set track_x(ARM)  11.1
+foreach net [array names track_x] {
+    foreach x $track_x($net) { set track_y($net,$x) {} }
+}
+
+proc track_of {net x} {
+    global track_x
+    foreach track $track_x($net) {
+        if {$track * $x > 0} { return $track }
+    }
+    error "no track of $net on the side of x = $x"
+}
 
 proc to_track {net x y} {
+    global track_y
+    set track [track_of $net $x]
+    m1_join [expr {min($x, $track)}] [expr {max($x, $track)}] $y
+    via1 $track $y h
+    lappend track_y($net,$track) $y
+}
+
+proc bridge {net y} {
     global track_x track_y
-    m1_join [expr {min($x, $track_x($net))}] [expr {max($x, $track_x($net))}] $y
-    via1 $track_x($net) $y h
-    lappend track_y($net) $y
+    lassign $track_x($net) left right
+    rect metal3 [expr {$left - 0.17}] [expr {$y - 0.17}] [expr {$right + 0.17}] [expr {$y + 0.17}]
+    foreach x [list $left $right] {
+        square metal2 $x $y 0.46
+        via2 $x $y
+        lappend track_y($net,$x) $y
+    }
 }
 
 # row: one device. left and right name the net of each contact (ring: the
@@ -86,7 +116,7 @@ proc row {cell y left right gate} {
 # NFET COLUMN
 # The kick diodes, the two kick devices and XD side by side, XD in the centre,
 # since the kick is their ratio. The sense chain below, the hold device XI and
-# the clamp diode above, both in the clamp's cell.
+# the clamp diode above, both in the clamp's cell, then the OFF pull-down XOD.
 set nfet_rows {
     vb_startup_unit    ring  s3    right:NR
     vb_startup_unit    s2    s3    right:NR
@@ -105,6 +135,7 @@ set nfet_rows {
     vb_startup_unit    S     ring  diode:left
     vb_startup_clamp_n OFF   NR    left:PC
     vb_startup_clamp_n OFF   c1    diode:right
+    vb_startup_arm     OFF   ring  right:ARM
 }
 set y 0.0
 foreach {cell left right gate} $nfet_rows {
@@ -117,15 +148,17 @@ set nfet_bottom -2.2
 set nfet_top [expr {$top + 2.5}]
 
 # PFET COLUMN
-# In its own n-well ring above the nfets. The latch copy XM and its cascode
-# XMC at the bottom, the pull-up at the top.
+# In its own n-well ring above the nfets. The series switch XE at the bottom,
+# next to ARM, then the latch copy XM and its cascode XMC, the clamp and the
+# pull-up at the top. XE feeds the clamp and the pull-up through VU.
 set pfet_bottom [expr {$nfet_top + 2.0}]
 set y [expr {$pfet_bottom + 2.2}]
 set pfet_rows {
+    vb_startup_series  VU    ring  right:ARM
     vb_startup_cascode OFF   copy  left:PC
     vb_startup_clamp_p ring  copy  left:PG
-    vb_startup_clamp_p ring  c1    diode:right
-    vb_startup_pullup  S     ring  left:OFF
+    vb_startup_clamp_p VU    c1    diode:right
+    vb_startup_pullup  S     VU    left:OFF
 }
 foreach {cell left right gate} $pfet_rows {
     set wire_y [row $cell $y $left $right $gate]
@@ -134,6 +167,7 @@ foreach {cell left right gate} $pfet_rows {
     set y [expr {$y + $pitch}]
 }
 set pfet_top [expr {$top + 1.8}]
+bridge VU [expr {$top - $pitch / 2.0}]
 
 # GUARD RINGS
 # A substrate ring on VSS around the nfets and an n-well ring on VDD around the
@@ -142,10 +176,10 @@ ring 0 [expr {($nfet_bottom + $nfet_top) / 2.0}] [expr {2 * $ring_x}] [expr {$nf
 ring 0 [expr {($pfet_bottom + $pfet_top) / 2.0}] [expr {2 * $ring_x}] [expr {$pfet_top - $pfet_bottom}] ntap
 
 # TRACKS
-foreach net [array names track_y] {
-    if {[llength $track_y($net)] == 0} continue
-    set ys [lsort -real $track_y($net)]
-    set x $track_x($net)
+foreach key [array names track_y] {
+    if {[llength $track_y($key)] == 0} continue
+    set ys [lsort -real $track_y($key)]
+    set x [lindex [split $key ,] 1]
     rect metal2 [expr {$x - 0.16}] [expr {[lindex $ys 0] - 0.25}] [expr {$x + 0.16}] [expr {[lindex $ys end] + 0.25}]
 }
 
@@ -164,8 +198,10 @@ tag PG metal2 $track_x(PG) $between 1
 tag PC metal2 $track_x(PC) $between 1
 tag NR metal2 $track_x(NR) [expr {($nfet_bottom + $nfet_top) / 2.0}] 1
 tag NG metal2 $track_x(c1) 1.0 1
+tag ARM metal2 $track_x(ARM) $between 1
 tag OFF metal2 $track_x(OFF) $between
 tag S metal2 $track_x(S) $between
+tag VU metal2 [lindex $track_x(VU) 0] [expr {$pfet_bottom + 2.2}]
 
 finish vb_startup
 quit -noprompt
