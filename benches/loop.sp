@@ -35,6 +35,13 @@ vmb LB IOUTB 0
 XLA LA VDD VSS next_stage
 XLB LB VDD VSS next_stage
 
+* RELEASED LATCH
+* The DC solution is not unique while the start-up latch can hold either state,
+* and the homotopy found a dead core at ss once vb_startup was extracted. OFF
+* and S are seeded at their released levels, and the check below still rejects
+* an operating point where the core has not started.
+.nodeset v(xdut.xopen.xsu.off)={vdd} v(xdut.xopen.xsu.s)=0
+
 .control
 set num_threads=1
 
