@@ -394,7 +394,8 @@ def test_cells_take_the_extracted_leaves(tmp_path):
     assert [path.stem for path in includes if path not in extracted] == list(lot.SCHEMATIC_CELLS)
     assert all(path.parent == ROOT / "design" for path in includes if path not in extracted)
     assert sorted([*lot.EXTRACTED_CELLS, *lot.SCHEMATIC_CELLS]) == sorted(
-        ["vb_core", "vb_pmirror", "vb_cascode_bias", "vb_startup", "vb_output_mirror", "vb_trim_switch"])
+        ["vb_core", "vb_pmirror", "vb_cascode_bias", "vb_startup", "vb_output_mirror", "vb_trim_switch",
+         "vb_enable"])
 
 
 def test_cells_without_an_extracted_leaf_fail(tmp_path):

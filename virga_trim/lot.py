@@ -57,7 +57,8 @@ SIGNOFF_SEED_CEILING = 1_000_000_000
 DEFAULT_REPORT = ROOT / "build" / "trim_lot.csv"
 DEFAULT_WORKDIR = ROOT / "build" / "trim_lot"
 DEFAULT_EXTRACTED = ROOT / "build" / "extracted"
-EXTRACTED_CELLS = ("vb_core", "vb_pmirror", "vb_cascode_bias", "vb_startup", "vb_output_mirror", "vb_trim_switch")
+EXTRACTED_CELLS = ("vb_core", "vb_pmirror", "vb_cascode_bias", "vb_startup", "vb_output_mirror", "vb_trim_switch",
+                   "vb_enable")
 SCHEMATIC_CELLS = ()
 
 MODEL_FILES = (
