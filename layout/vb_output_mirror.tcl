@@ -57,6 +57,12 @@ set cover_dy   {1.1 3.06}                ;# VSS cover over IIN, metal3
 set guard_dy   2.9                       ;# VSS track between IIN and CG0, metal2
 set plane_dy   {-1.14 1.82}              ;# 0.14 um below the IIN track
 set lower_dy   {-2.7 -1.28}              ;# rest of the mirror gates
+
+# Ties to VSS: the plane to the mirror source contacts, and each metal3 VSS
+# shape down to the plane.
+set plane_tie_dy  {1.25 -1.5}
+set shield_tie_dy {-0.05 -1.55}
+set cover_tie_dy  1.5
 set drain_via  0.895                     ;# cascode drain contact from its origin
 set drain_bottom -0.155
 
@@ -279,12 +285,12 @@ for {set row 1} {$row < $rows - 1} {incr row} {
     }
     for {set column 0} {$column < $columns} {incr column} {
         set x [origin_x $column]
-        via1 [expr {$x - $contact_x}] [expr {$y + 1.25}]
-        via1 [expr {$x - $contact_x}] [expr {$y - 1.5}]
-        via2 $x [expr {$y + [lindex $shield_dy 0]}]
-        via2 $x [expr {$y - 1.55}]
-        via2 $x [expr {$y + 1.5}]
-        via2 $x [expr {$y + $guard_dy}]
+        foreach dy $plane_tie_dy {
+            via1 [expr {$x - $contact_x}] [expr {$y + $dy}]
+        }
+        foreach dy [concat $shield_tie_dy $cover_tie_dy $guard_dy] {
+            via2 $x [expr {$y + $dy}]
+        }
     }
 
     # output stacks and tracks
