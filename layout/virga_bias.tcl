@@ -77,6 +77,15 @@ proc pin_at {cell name {dx 0} {dy 0}} {
     to_top $cell [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
+# ring_point: where the guard ring on the right side of a turned leaf (its
+# upper side as placed) meets the row of a supply label, which marks the wire
+# from a device to that ring. The kit's ring is drawn 0.265 um inside the box.
+proc ring_point {cell name} {
+    global labels leaf_box
+    lassign [dict get $labels($cell) $name] x y
+    to_top $cell [expr {[lindex $leaf_box($cell) 2] - 0.265}] $y
+}
+
 set leaves {
     vb_output_mirror h
     vb_core          {}
@@ -84,19 +93,17 @@ set leaves {
     vb_startup       270
     vb_cascode_bias  {}
     vb_trim_switch   {}
+    vb_enable        270
 }
 foreach {cell turn} $leaves {
     set orient($cell) $turn
-    set extent($cell) [turned [leaf_box $cell] $turn]
+    set leaf_box($cell) [leaf_box $cell]
+    set extent($cell) [turned $leaf_box($cell) $turn]
     set labels($cell) [leaf_labels $cell]
     lassign $extent($cell) x1 y1 x2 y2
     set width($cell) [expr {$x2 - $x1}]
     set height($cell) [expr {$y2 - $y1}]
 }
-
-# The enable leaf is not drawn yet: its slot in the top row is kept free.
-set enable_width 40.0
-set enable_height 26.0
 
 load virga_bias
 
@@ -146,11 +153,12 @@ set row2_bottom [expr {$bus_bottom + ([llength $bus] - 1) * $pitch + 1.2}]
 
 set trim_left [expr {$macro_width - $margin - $width(vb_trim_switch)}]
 put vb_trim_switch $trim_left $row2_bottom
-set enable_left [expr {$trim_left - $spacing - $enable_width}]
+set enable_left [expr {$trim_left - $spacing - $width(vb_enable)}]
+put vb_enable $enable_left $row2_bottom
 set cascode_left [expr {$enable_left - $spacing - $width(vb_cascode_bias)}]
 put vb_cascode_bias $cascode_left $row2_bottom
 put vb_startup [expr {$cascode_left - $spacing - $width(vb_startup)}] $row2_bottom
-set row2_height [expr {max($height(vb_startup), $height(vb_cascode_bias), $height(vb_trim_switch), $enable_height)}]
+set row2_height [expr {max($height(vb_startup), $height(vb_cascode_bias), $height(vb_trim_switch), $height(vb_enable))}]
 set row2_top [expr {$row2_bottom + $row2_height}]
 
 set lines {EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ARM}
@@ -226,7 +234,7 @@ foreach net {IIN NC CG4 CG3 CG2 CG1 CG0} {
     set column_x($net) [lindex [pin_at vb_output_mirror $net] 0]
 }
 if {[right vb_pmirror] + 3.0 > $column_x(CG4)} { fail "vb_pmirror reaches the trim lines beside it" }
-if {[right vb_cascode_bias] + $spacing > $enable_left || [left vb_startup] < $margin} { fail "the top row does not fit" }
+if {[left vb_startup] < $margin} { fail "the top row does not fit" }
 
 # VSS INTO THE LEAVES
 # Metal1 bridges from the guard rings of vb_core and vb_output_mirror to the
@@ -281,8 +289,10 @@ proc strap {net point level along} {
     m4_run $x $ring_y $y
     if {$level < 4} { stack $x $y $level 4 $along }
 }
-strap VDD [pin_at vb_startup VDD 24.2 -1.52] 1 h
-strap VSS [pin_at vb_startup VSS 24.2 30.155] 1 h
+strap VDD [ring_point vb_startup VDD] 1 h
+strap VSS [ring_point vb_startup VSS] 1 h
+strap VDD [ring_point vb_enable VDD] 1 h
+strap VSS [ring_point vb_enable VSS] 1 h
 strap VDD [pin_at vb_cascode_bias VDD -5.0] 1 h
 strap VSS [pin_at vb_cascode_bias VSS 9.0 3.6] 1 v
 strap VDD [pin_at vb_trim_switch VDD 10.5] 3 h
@@ -309,6 +319,9 @@ drop [pin_at vb_startup NG] 2 h NG
 drop [pin_at vb_cascode_bias PC 7.145 -7.14] 2 v PC
 drop [pin_at vb_cascode_bias NC] 1 v NC
 drop [pin_at vb_trim_switch NC -15.8] 3 h NC
+foreach net {PG PC N1 NR NG IIN NC} {
+    drop [pin_at vb_enable $net] 2 h $net
+}
 
 # IIN AND NC TO THE OUTPUT MIRROR
 # Two tracks just above the output mirror, from vb_pmirror to the tops of the
@@ -403,6 +416,15 @@ foreach bit {4 3 2 1 0} {
     rect metal3 [expr {$x - 0.25}] [expr {$ty - 0.2}] $W [expr {$ty + 0.2}]
 }
 
+# ENABLE AND ARM
+# Both in channel 3, away from the bus: EN from vb_enable to the right edge,
+# ARM from vb_enable to vb_startup.
+drop [pin_at vb_enable EN] 2 h EN
+drop [pin_at vb_enable ARM] 2 h ARM
+drop [pin_at vb_startup ARM] 2 h ARM
+rect metal3 [expr {$track_x(EN) - 0.25}] [expr {$track_y(EN) - 0.2}] $W [expr {$track_y(EN) + 0.2}]
+m3_run {*}$track_x(ARM) $track_y(ARM)
+
 # PINS
 # Every pin is labelled on its metal at the edge: VDD and VSS at the top, the
 # outputs at the bottom, TRIM4 to TRIM0 and EN on the right.
@@ -413,8 +435,8 @@ tag VDD metal4 $vdd_pin_x [expr {$H - 0.2}] 1
 tag VSS metal3 [expr {$vdd_pin_x + 10.0}] [expr {$H - 0.2}] 1
 tag IOUTA metal4 $xa 0.2 1
 tag IOUTB metal4 $xb 0.2 1
-foreach bit {4 3 2 1 0} {
-    tag TRIM$bit metal3 [expr {$W - 0.2}] $track_y(TRIM$bit) 1
+foreach net {TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN} {
+    tag $net metal3 [expr {$W - 0.2}] $track_y($net) 1
 }
 
 # OUTLINE
