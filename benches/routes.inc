@@ -1,25 +1,31 @@
 * ROUTES BETWEEN THE LEAVES
 * The macro's instance list with a load on every net between leaves, for the
-* benches that simulate the leaves' own extractions. Estimates: about
-* 0.1 fF/um of metal2, 200 um for the nets that reach three or four leaves and
-* 50 to 100 um for the others.
+* benches that simulate the leaves' own extractions. Each value is the net's
+* capacitance in the extraction of the drawn top less what the leaves' own
+* extractions hold on it, as benches/route_caps.py prints it after signoff
+* extract signoff/virga_bias_top.toml on the layout of commit 83814f5. PG and
+* PC keep their route coupling to VDD on a capacitor to VDD, where it helps
+* supply rejection. D2 and PG are one net in the top, and the loop bench opens
+* the loop at the core's D2 port, so the whole route is on PG.
 .subckt virga_bias_routed VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG D2
 XOPEN VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG D2
 + PC N1 NR NG NC IIN CG4 CG3 CG2 CG1 CG0 ARM virga_bias_open
-CPG  PG  VSS 20f
-CD2  D2  VSS 5f
-CPC  PC  VSS 20f
-CN1  N1  VSS 10f
-CNR  NR  VSS 10f
-CNG  NG  VSS 10f
-CIIN IIN VSS 10f
-CNC  NC  VSS 20f
-CCG4 CG4 VSS 5f
-CCG3 CG3 VSS 5f
-CCG2 CG2 VSS 5f
-CCG1 CG1 VSS 5f
-CCG0 CG0 VSS 5f
-CARM ARM VSS 20f
-COA  IOUTA VSS 10f
-COB  IOUTB VSS 10f
+CPG  PG  VSS 19.1f
+CPGV PG  VDD 2.5f
+CD2  D2  VSS 0.0f
+CPC  PC  VSS 13.2f
+CPCV PC  VDD 0.5f
+CN1  N1  VSS 23.7f
+CNR  NR  VSS 32.0f
+CNG  NG  VSS 29.7f
+CIIN IIN VSS 12.0f
+CNC  NC  VSS 21.9f
+CCG4 CG4 VSS 11.4f
+CCG3 CG3 VSS 12.0f
+CCG2 CG2 VSS 11.3f
+CCG1 CG1 VSS 11.0f
+CCG0 CG0 VSS 11.7f
+CARM ARM VSS 15.2f
+COA  IOUTA VSS 3.1f
+COB  IOUTB VSS 3.3f
 .ends virga_bias_routed
