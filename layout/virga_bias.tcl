@@ -81,9 +81,9 @@ proc pin_at {cell name {dx 0} {dy 0}} {
 # upper side as placed) meets the row of a supply label, which marks the wire
 # from a device to that ring. The kit's ring is drawn 0.265 um inside the box.
 proc ring_point {cell name} {
-    global labels leaf_box
+    global labels own_box
     lassign [dict get $labels($cell) $name] x y
-    to_top $cell [expr {[lindex $leaf_box($cell) 2] - 0.265}] $y
+    to_top $cell [expr {[lindex $own_box($cell) 2] - 0.265}] $y
 }
 
 set leaves {
@@ -97,8 +97,8 @@ set leaves {
 }
 foreach {cell turn} $leaves {
     set orient($cell) $turn
-    set leaf_box($cell) [leaf_box $cell]
-    set extent($cell) [turned $leaf_box($cell) $turn]
+    set own_box($cell) [leaf_box $cell]
+    set extent($cell) [turned $own_box($cell) $turn]
     set labels($cell) [leaf_labels $cell]
     lassign $extent($cell) x1 y1 x2 y2
     set width($cell) [expr {$x2 - $x1}]
@@ -215,8 +215,8 @@ ring_of [expr {$vdd_inner - $ring_width}] $vdd_inner
 set vss_mid [expr {$ring_width / 2.0}]
 set vdd_mid [expr {$vdd_inner - $ring_width / 2.0}]
 
-# p+ tap ring under the VSS ring, tied to it every 10 um. The right side stops
-# short of channel 3, where the trim and enable lines cross the ring on metal3.
+# p+ tap ring under the VSS ring, tied to it every 10 um. On the right the ties
+# stop below channel 3, where the trim and enable lines cross on metal3.
 ring [expr {$W / 2.0}] [expr {$H / 2.0}] [expr {$W - $ring_width}] [expr {$H - $ring_width}]
 for {set x 10.0} {$x < $W - 5.0} {set x [expr {$x + 10.0}]} {
     stack $x $vss_mid 1 3 h
@@ -228,32 +228,29 @@ for {set y 10.0} {$y < $H - 5.0} {set y [expr {$y + 10.0}]} {
 }
 
 # PLACEMENT CHECKS
-# The trim lines reach the output mirror's gate columns beside vb_pmirror.
-set om_columns {}
-foreach net {IIN NC CG4 CG3 CG2 CG1 CG0} {
-    set column_x($net) [lindex [pin_at vb_output_mirror $net] 0]
+# The bit lines run down to the output mirror's gate columns beside vb_pmirror.
+if {[right vb_pmirror] + 3.0 > [lindex [pin_at vb_output_mirror CG4] 0]} {
+    fail "vb_pmirror reaches the bit lines beside it"
 }
-if {[right vb_pmirror] + 3.0 > $column_x(CG4)} { fail "vb_pmirror reaches the trim lines beside it" }
 if {[left vb_startup] < $margin} { fail "the top row does not fit" }
 
 # VSS INTO THE LEAVES
 # Metal1 bridges from the guard rings of vb_core and vb_output_mirror to the
 # tap ring, under the VDD ring.
-proc bridge {x1 y1 x2 y2} { rect metal1 $x1 $y1 $x2 $y2 }
 set core_ring [expr {[left vb_core] + 0.265}]
 foreach fraction {0.2 0.5 0.8} {
     set y [expr {[bottom vb_core] + $fraction * $height(vb_core)}]
-    bridge $vss_mid [expr {$y - 0.25}] $core_ring [expr {$y + 0.25}]
+    rect metal1 $vss_mid [expr {$y - 0.25}] $core_ring [expr {$y + 0.25}]
 }
 set om_ring_bottom [expr {[bottom vb_output_mirror] + 0.265}]
 set om_ring_left [expr {[left vb_output_mirror] + 0.265}]
 set om_ring_right [expr {[right vb_output_mirror] - 0.265}]
 foreach fraction {0.1 0.3 0.5 0.7 0.9} {
     set x [expr {[left vb_output_mirror] + $fraction * $width(vb_output_mirror)}]
-    bridge [expr {$x - 0.25}] $vss_mid [expr {$x + 0.25}] $om_ring_bottom
+    rect metal1 [expr {$x - 0.25}] $vss_mid [expr {$x + 0.25}] $om_ring_bottom
     set y [expr {[bottom vb_output_mirror] + $fraction * $height(vb_output_mirror)}]
-    bridge $vss_mid [expr {$y - 0.25}] $om_ring_left [expr {$y + 0.25}]
-    bridge $om_ring_right [expr {$y - 0.25}] [expr {$W - $vss_mid}] [expr {$y + 0.25}]
+    rect metal1 $vss_mid [expr {$y - 0.25}] $om_ring_left [expr {$y + 0.25}]
+    rect metal1 $om_ring_right [expr {$y - 0.25}] [expr {$W - $vss_mid}] [expr {$y + 0.25}]
 }
 
 # TAP STRIP UNDER VB_PMIRROR
@@ -328,14 +325,10 @@ foreach net {PG PC N1 NR NG IIN NC} {
 # mirror's IIN and NC columns.
 set track_y(IIN_LOW) [expr {[top vb_output_mirror] + 0.8}]
 set track_y(NC_LOW) [expr {$track_y(IIN_LOW) + $pitch}]
-drop [pin_at vb_pmirror IIN 93.645] 2 h IIN_LOW
-m4_run [lindex [pin_at vb_pmirror IIN 93.645] 0] [lindex [pin_at vb_pmirror IIN 93.645] 1] $track_y(IIN)
-stack [lindex [pin_at vb_pmirror IIN 93.645] 0] $track_y(IIN) 3 4
-lappend track_x(IIN) [lindex [pin_at vb_pmirror IIN 93.645] 0]
-lassign [pin_at vb_pmirror NC] x y
-m4_run $x $y $track_y(NC_LOW)
-stack $x $track_y(NC_LOW) 3 4
-lappend track_x(NC_LOW) $x
+set iin [pin_at vb_pmirror IIN 93.645]
+drop $iin 2 h IIN_LOW
+drop $iin 4 h IIN
+drop [pin_at vb_pmirror NC] 4 h NC_LOW
 
 # column_top: upper end of a metal3 column of the output mirror through its label
 proc column_top {net} {
@@ -378,12 +371,7 @@ foreach bit {4 3 2 1 0} track {N1 NR NG PG PC} {
 }
 
 # BUS
-foreach net [lrange $bus 1 end] {
-    if {![info exists track_x($net)]} continue
-    set xs [lsort -real $track_x($net)]
-    m3_run [lindex $xs 0] [lindex $xs end] $track_y($net)
-}
-foreach net {IIN_LOW NC_LOW} {
+foreach net [concat [lrange $bus 1 end] IIN_LOW NC_LOW] {
     set xs [lsort -real $track_x($net)]
     m3_run [lindex $xs 0] [lindex $xs end] $track_y($net)
 }
