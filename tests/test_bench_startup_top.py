@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import startup_post  # noqa: E402
 import startup_top_post  # noqa: E402
+from test_bench_startup import STEP, first_order, overshoot  # noqa: E402
 
 HEADER = " time v(vdds) i(vma) i(vmb)\n"
-STEP = 0.1e-6
 
 
 def write_record(directory, output_a, output_b, vdd=1.8, ramp=10e-6):
@@ -23,14 +23,6 @@ def write_record(directory, output_a, output_b, vdd=1.8, ramp=10e-6):
     with open(directory / "startup_fast.txt", "w") as handle:
         handle.write(HEADER)
         np.savetxt(handle, rows, fmt="%.15e")
-
-
-def first_order(final, start, tau):
-    return lambda time: np.where(time > start, final * (1 - np.exp(-(time - start) / tau)), 0.0)
-
-
-def overshoot(final, start, tau, excess):
-    return lambda time: np.where(time > start, final * (1 + excess * np.exp(-(time - start) / tau)), 0.0)
 
 
 # KNOWN ANSWERS
