@@ -40,7 +40,7 @@ XLB LB VDD VSS next_stage
 * and the homotopy found a dead core at ss once vb_startup was extracted. OFF
 * and S are seeded at their released levels, and the check below still rejects
 * an operating point where the core has not started.
-.nodeset v(xdut.xopen.xsu.off)={vdd} v(xdut.xopen.xsu.s)=0
+.nodeset v(xdut.off)={vdd} v(xdut.xopen.xsu.s)=0
 
 .control
 set num_threads=1

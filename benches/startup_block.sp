@@ -15,22 +15,22 @@ vnr NR 0 {0.74 * (1 - kick)}
 vng NG 0 0.6 $ no device on NG
 varm ARM 0 0 $ enabled, as vb_enable leaves it with EN high
 
-Xdut VDD VSS PG PC NR NG ARM vb_startup
+Xdut VDD VSS PG PC NR NG ARM OFF vb_startup
 
 * OFF starts at VDD, as the release leaves it. From zero the latch arms and
 * reads the kick state instead.
-.ic v(xdut.off)={vdd}
+.ic v(off)={vdd}
 .options method=gear
 
 .control
 set num_threads=1
 
 * RELEASED
-save v(vdd) i(vsup) v(xdut.off) v(xdut.s)
+save v(vdd) i(vsup) v(off) v(xdut.s)
 tran 1u 1m
 meas tran supply avg i(vsup) from=0.9m to=1m
 meas tran supply_level avg v(vdd) from=0.9m to=1m
-meas tran off_level avg v(xdut.off) from=0.9m to=1m
+meas tran off_level avg v(off) from=0.9m to=1m
 meas tran kick_level avg v(xdut.s) from=0.9m to=1m
 let branch_na = -supply * 1e9
 let off_drop_v = supply_level - off_level

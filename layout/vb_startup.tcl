@@ -199,7 +199,7 @@ tag PC metal2 $track_x(PC) $between 1
 tag NR metal2 $track_x(NR) [expr {($nfet_bottom + $nfet_top) / 2.0}] 1
 tag NG metal2 $track_x(c1) 1.0 1
 tag ARM metal2 $track_x(ARM) $between 1
-tag OFF metal2 $track_x(OFF) $between
+tag OFF metal2 $track_x(OFF) $between 1
 tag S metal2 $track_x(S) $between
 tag VU metal2 [lindex $track_x(VU) 0] [expr {$pfet_bottom + 2.2}]
 
