@@ -1,6 +1,6 @@
 CONFIG  := signoff/virga_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc trimdac trim drift line compliance iq startup interrupt loop model
+BENCHES := dc trimdac trim drift line compliance iq startup interrupt loop model enable isolation supply_rejection
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -173,7 +173,7 @@ layout-png: layout
 # row or a failed run. The log stays in build/crossings.log.
 CROSSINGS_CONFIG  := signoff/crossings/virga_bias_crossings.toml
 CROSSINGS_OUT     := build/signoff/virga_bias_crossings
-CROSSINGS_BENCHES := dc line startup interrupt loop
+CROSSINGS_BENCHES := dc line startup interrupt loop enable isolation
 CROSSINGS_JOBS    ?= 3
 
 .PHONY: crossings
@@ -214,7 +214,7 @@ trim-lot: setup layout
 # are still made, but the script stops on any file that a failed bench did not
 # write.
 DATASHEET         := build/datasheet/signoff
-DATASHEET_BENCHES := dc trimdac line compliance iq startup interrupt loop trim drift model
+DATASHEET_BENCHES := dc trimdac line compliance iq startup interrupt loop trim drift model enable isolation supply_rejection
 DATASHEET_JOBS    ?= $(shell nproc)
 
 .PHONY: datasheet

@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module virga_bias(VDD, VSS, IOUTA, IOUTB, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
+module virga_bias(VDD, VSS, IOUTA, IOUTB, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN);
     inout VDD, VSS, IOUTA, IOUTB;
-    input TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
-    electrical VDD, VSS, IOUTA, IOUTB, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+    input TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN;
+    electrical VDD, VSS, IOUTA, IOUTB, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN;
 
     // PARAMETERS
     parameter real iu = 2.381e-9 from (0:inf);   // unit current, A
@@ -19,10 +19,10 @@ module virga_bias(VDD, VSS, IOUTA, IOUTB, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real vknee = 0.05 from (0:inf);     // compliance knee, V
     parameter real gout = 0.0;                    // relative output conductance, 1/V
     parameter real vtrim = 0.02 from (0:inf);     // width of the trim threshold, V
-    parameter real gtrim = 1e-15 from [0:inf);    // trim input conductance, S
+    parameter real gtrim = 1e-15 from [0:inf);    // trim and enable input conductance, S
 
     real supply, delta, weight, common, knee;
-    real bit0, bit1, bit2, bit3, bit4;
+    real bit0, bit1, bit2, bit3, bit4, on;
 
     analog begin
         // TRIM BITS
@@ -36,9 +36,13 @@ module virga_bias(VDD, VSS, IOUTA, IOUTB, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
         bit4 = 1 / (1 + limexp((supply / 2 - V(TRIM4, VSS)) / vtrim));
         weight = 29 + bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3 + 16 * bit4;
 
+        // ENABLE
+        // Both sinks are off while EN is low, with the same threshold as a bit.
+        on = 1 / (1 + limexp((supply / 2 - V(EN, VSS)) / vtrim));
+
         // SUPPLY AND TEMPERATURE
         delta = $temperature - (tfit + `P_CELSIUS0);
-        common = iu * weight * (1 + av * (supply - vfit)) * (1 + at * delta + bt * delta * delta);
+        common = on * iu * weight * (1 + av * (supply - vfit)) * (1 + at * delta + bt * delta * delta);
 
         // OUTPUT SINKS
         knee = tanh(vref / vknee);
@@ -51,5 +55,6 @@ module virga_bias(VDD, VSS, IOUTA, IOUTB, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
         I(TRIM2, VSS) <+ gtrim * V(TRIM2, VSS);
         I(TRIM1, VSS) <+ gtrim * V(TRIM1, VSS);
         I(TRIM0, VSS) <+ gtrim * V(TRIM0, VSS);
+        I(EN, VSS) <+ gtrim * V(EN, VSS);
     end
 endmodule

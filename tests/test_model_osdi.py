@@ -25,7 +25,7 @@ CARD = {
 CODES = (0, 1, 2, 4, 8, 16, 13, 31)
 
 
-def deck(osdi, code, supply, temperature, pin_a, pin_b):
+def deck(osdi, code, supply, temperature, pin_a, pin_b, enable=None):
     card = " ".join(f"{name}={value:g}" for name, value in CARD.items())
     lines = [
         "virga_bias model at one code",
@@ -33,10 +33,11 @@ def deck(osdi, code, supply, temperature, pin_a, pin_b):
         f"Vsupply VDD 0 {supply:g}",
     ]
     lines += [f"Vtrim{bit} TRIM{bit} 0 {supply * ((code >> bit) & 1):g}" for bit in range(5)]
+    lines += [f"Venable EN 0 {supply if enable is None else enable:g}"]
     lines += [
         f"Vmeter_a PIN_A 0 {pin_a:g}",
         f"Vmeter_b PIN_B 0 {pin_b:g}",
-        "Nmodel VDD 0 PIN_A PIN_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 card",
+        "Nmodel VDD 0 PIN_A PIN_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN card",
         ".control",
         f"pre_osdi {osdi}",
         "set num_threads=1",
@@ -63,9 +64,9 @@ def osdi(tmp_path_factory):
     return path
 
 
-def simulate(osdi, tmp_path, code, supply=1.8, temperature=27.0, pin_a=0.9, pin_b=0.9):
+def simulate(osdi, tmp_path, code, supply=1.8, temperature=27.0, pin_a=0.9, pin_b=0.9, enable=None):
     path = tmp_path / "model.sp"
-    path.write_text(deck(osdi, code, supply, temperature, pin_a, pin_b))
+    path.write_text(deck(osdi, code, supply, temperature, pin_a, pin_b, enable))
     run = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     values = dict(re.findall(r"^(sink_[ab])\s*=\s*(\S+)", run.stdout, re.MULTILINE))
@@ -108,3 +109,19 @@ def test_outputs_follow_their_own_pins(osdi, tmp_path):
     assert current_a == pytest.approx(expected(13, pin=0.1), rel=1e-6)
     assert current_b == pytest.approx(expected(13, pin=1.3), rel=1e-6)
     assert current_a < 0.95 * current_b
+
+
+# ENABLE
+
+def test_enable_low_turns_both_sinks_off(osdi, tmp_path):
+    current_a, current_b = simulate(osdi, tmp_path, 31, enable=0.0)
+    assert abs(current_a) < 1e-6 * CARD["iu"]
+    assert abs(current_b) < 1e-6 * CARD["iu"]
+
+
+@pytest.mark.parametrize("supply", [1.62, 1.98])
+def test_enable_threshold_at_half_supply(osdi, tmp_path, supply):
+    # exactly at VDD/2 the smooth threshold passes half the current
+    current_a, current_b = simulate(osdi, tmp_path, 13, supply=supply, enable=supply / 2)
+    assert current_a == pytest.approx(0.5 * expected(13, supply=supply), rel=1e-6)
+    assert current_b == pytest.approx(0.5 * expected(13, supply=supply), rel=1e-6)

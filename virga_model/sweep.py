@@ -46,7 +46,10 @@ Vground VSS 0 0
 * follows the supply sweep.
 {straps}
 
-Nmodel VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 {model}
+* ENABLE
+Renable SUPPLY EN 1k
+
+Nmodel VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN {model}
 
 * OUTPUT LOADS
 Vmeter_a LOAD_A IOUTA 0 $ ammeter, positive when the pin sinks
