@@ -35,17 +35,15 @@ vmb LB IOUTB 0
 XLA LA VDD VSS next_stage
 XLB LB VDD VSS next_stage
 
-* RELEASED LATCH
-* The DC solution is not unique while the start-up latch can hold either state,
-* and the homotopy found a dead core at ss once vb_startup was extracted. OFF
-* and S are seeded at their released levels, and the check below still rejects
-* an operating point where the core has not started.
-.nodeset v(xdut.off)={vdd} v(xdut.xopen.xsu.s)=0
-
 .control
 set num_threads=1
 
-* OPERATING POINT CHECK
+* OPERATING POINT
+* Taken from a transient of 2 ms from power-on, as the macro starts, because
+* the DC solution is not unique while the start-up latch and the reset of
+* vb_enable can hold either state. The check below still rejects an operating
+* point where the core has not started.
+optran 0 0 0 1u 2m 0
 op
 let vsg_pg = v(vdd) - v(pg)
 let ia_op = i(vma) * 1e9

@@ -1,12 +1,9 @@
 * CORE LOOP BREAK
-* The hold node follows the diode node at DC through lhold and is grounded for
-* AC by chold, so the operating point stays closed while the returned current
-* flows into a fixed voltage. At 1 Hz the 1e9 H and 1 F keep the error under
-* 0.1% against the MOhm of the diode node. The test current is 1 A, so
-* i(vsense) is the return ratio itself.
+* A series voltage source from the drain node to the diode node and a current
+* source into the diode node. The return ratio measurement gives each of them
+* an AC magnitude in one of its two AC runs. Neither carries DC, so the
+* operating point is the closed loop's own.
 .subckt loop_break DIODE DRAIN VSS
-vsense DRAIN HOLD 0
-lhold HOLD DIODE 1e9
-chold HOLD VSS 1
-itest VSS DIODE dc 0 ac 1
+vsense DRAIN DIODE dc 0 ac 0
+itest VSS DIODE dc 0 ac 0
 .ends loop_break

@@ -22,10 +22,12 @@ def run_case(name):
 
 
 # Hand values: T = g_forward * R_diode * g_return * R_forward at low frequency,
-# positive when the forward stage sinks current as the diode node rises.
+# positive when the forward stage sinks current as the diode node rises. A
+# conductance on the drain side adds to the diode side's: 0.5 / (1 + 0.5).
 @pytest.mark.parametrize("name, gain, return_dc", [
     ("loop_known_lowpass.sp", 1e-6 * 1e6 * 0.5e-6 * 1e6, 0.5),
     ("loop_known_negative.sp", 1e-6 * 1e6 * 0.2e-6 * 1e6, -0.2),
+    ("loop_known_drain_load.sp", 0.5 / (1 + 0.5), 0.5 / (1 + 0.5)),
 ])
 def test_low_frequency_loops(name, gain, return_dc):
     figures = run_case(name)
