@@ -1,63 +1,54 @@
 .subckt vb_enable VDD VSS EN PG PC N1 NR NG IIN NC ARM OFF
 
 * EN BUFFER
-XPA ENB EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ long inverter, static input
-XNA ENB EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPE ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNE ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* ARM is high while EN is low. It opens the supply of the start-up pull-up and
+* holds the latch armed. ENI is EN buffered.
+XPA ARM EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ long inverter, static input
+XNA ARM EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPE ENI ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNE ENI ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * COLLAPSE DETECTOR
 * A cascoded and a plain copy of the mirror current. While the core runs PC
 * leaves the cascode its headroom, the cascoded copy wins against half the
 * plain copy and DET stays high. After a supply dip PC sits near or above PG,
 * the cascoded copy starves, DET falls and FIRE rises.
-XQP q   PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=6 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.3 of a mirror unit, small load on PG
+XQP q   PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=12 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about a quarter of a mirror unit
 XQC DET PC q   VDD sky130_fd_pr__pfet_01v8 w=0.9 l=14 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ weaker than a mirror cascode, starves first
-XUP u   PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=6 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the same, no cascode
+XUP u   PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=12 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the same, no cascode
 XUD0 u  u  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two diode units
 XUD1 u  u  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XUM DET u  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, half the plain copy
 XPD FIRE DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gates, DET moves on a fraction of a nanoampere
 XND FIRE DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPS1 FB FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two more stages sharpen the edge
-XNS1 FB FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPS2 FS FB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNS2 FS FB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * RESET
-* G rises when FIRE rises while the start-up latch is released (OFF high) and
-* TB is low, or when TB falls while FIRE is still high. Its edge, coupled onto
-* SET, sets the reset latch, which holds itself through ARM until the timer
-* has charged TB. A reset needs an edge, so in a DC solution ARM follows EN
-* alone and the loop and supply rejection benches find the running macro.
-* While the start-up latch is armed the kick is starting the core and the
-* detector is ignored. ARM is high while EN is low or the latch is set. It
-* pulls the core nets, IIN and NC to VSS, and in vb_startup it opens the supply
-* of the pull-up and pulls OFF to VSS, so the kick fires when the reset ends.
-XPG0 GB FS   VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ nand of FS, TBB and OFFS
-XPG1 GB TBB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPG2 GB OFFS VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNG0 GB FS   g1  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNG1 g1 TBB  g2  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNG2 g2 OFFS VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPGI G  GB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNGI G  GB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XCE  G  SET SET VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ edge coupling, about 0.14 pF in inversion
-XSD  SET VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ SET falls again in about 0.1 us
-XPF0 A  TBB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ not of (SET or ARM) and TBB
-XPF1 A  SET  fp  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPF2 fp ARM  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNF0 A  SET  fs  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNF1 A  ARM  fs  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNF2 fs TBB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* A falls when FIRE has risen while the start-up latch is released (OFF high)
+* and TB is low. RST then holds DET low, so A stays low until the timer has
+* charged TB. While the latch is armed the kick is starting the core and the
+* detector is ignored. RST is high while EN is low or A is low, and holds the
+* macro in its armed power-on state. The start-up pull-up keeps its supply
+* through a reset by the detector, so the kick is ready when the reset ends,
+* and XI in vb_startup arms the latch from PC and NR.
+XPF0 A  FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ not of FIRE and TBB and (OFFS or RST)
+XPF1 A  TBB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPF2 A  OFFS fp  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPF3 fp RST  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNF0 A  FIRE f1  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNF1 f1 TBB  f2  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNF2 f2 OFFS VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNF3 f2 RST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XPO OFFB OFF  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ OFF sits two diode drops below VDD while armed
 XNO OFFB OFF  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPP OFFS OFFB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XNP OFFS OFFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPR0 ARM ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ nand of ENI and A
-XPR1 ARM A   VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNR0 ARM ENI rs  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPR0 RST ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ nand of ENI and A
+XPR1 RST A   VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNR0 RST ENI rs  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XNR1 rs  A   VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPB RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNB RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XDL DET  RST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small drain on DET
 
 * RESET TIMER
 * TB charges over a few microseconds while the start-up latch is armed, which
@@ -76,23 +67,20 @@ XPT  TBB TB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=
 XNT  TBB TB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * PFET BRANCHES OFF
-* Only while EN is low. Held by a reset too, they made the DC solution of the
-* loop and supply rejection benches fail in every ngspice homotopy; in a reset
-* PG and PC rise on their own diodes once the core nets are at VSS.
-XPG PG ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ off in operation, long for low leakage
-XPC PC ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XPG PG RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds PG against the kick, 200 nA at ff
+XPC PC RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * CORE AND OUTPUT LINES TO VSS
-XN1 N1 ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ off in operation, long for low leakage
-XNR NR ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNG NG ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XN1 N1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ off in operation, long for low leakage
+XNR NR RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNG NG RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * IIN and NC fall over microseconds. A fast fall of the output cascode gates
 * drags the sources of about a hundred cascodes down, and the pins sink the
 * charge that restores them.
-XII  IIN ARM VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
-XNC0 NC  ARM nc1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series, weaker
-XNC1 nc1 ARM nc2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNC2 nc2 ARM VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XII  IIN RST VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
+XNC0 NC  RST nc1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series, weaker
+XNC1 nc1 RST nc2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNC2 nc2 RST VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends vb_enable
