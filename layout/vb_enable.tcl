@@ -2,140 +2,261 @@ source layout/primitives.tcl
 file mkdir build/layout
 cd build/layout
 
-device vb_enable_n {w 0.75 l 3 nf 1}
-device vb_enable_p {w 0.75 l 3 nf 1} pfet_01v8
+proc fail {message} {
+    puts "Error: $message"
+    quit -noprompt
+}
+
+# DEVICE CELLS
+# name, type, width, length
+set cells {
+    vb_enable_logic_n  n 0.75 3
+    vb_enable_logic_p  p 0.75 3
+    vb_enable_fast_n   n 0.5  0.75
+    vb_enable_fast_p   p 0.5  0.75
+    vb_enable_drain    n 0.5  3
+    vb_enable_weak     n 0.42 16
+    vb_enable_cap      n 10   16
+    vb_enable_timer    p 0.5  16
+    vb_enable_cascode  p 0.9  14
+    vb_enable_copy     p 1.2  6
+    vb_enable_diode    n 2    6
+}
+foreach {cell type width length} $cells {
+    device $cell [list w $width l $length nf 1] [expr {$type eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    set geometry($cell) [list $type $width $length]
+}
 
 load vb_enable
 
 # CELL GEOMETRY
 # Offsets from a cell origin, read from the generator's output: the contacts
-# sit 0.145 um beyond the gate ends, and the gate contact bar runs above the
-# diffusion.
-set cells {
-    vb_enable_n n 3 0.75
-    vb_enable_p p 3 0.75
+# sit 0.145 um beyond the gate ends, the gate contact bar runs above the
+# diffusion, and the poly reaches 0.285 um (n) or 0.31 um (p) past the width.
+proc contact_x {cell} { global geometry; expr {[lindex $geometry($cell) 2] / 2.0 + 0.145} }
+proc contact_y {cell} { global geometry; expr {[lindex $geometry($cell) 0] eq "n" ? -0.155 : -0.18} }
+proc bar_y {cell} {
+    global geometry
+    lassign $geometry($cell) type width
+    expr {$width / 2.0 + ($type eq "n" ? 0.12 : 0.14)}
 }
-foreach {cell type length width} $cells {
-    set contact_x($cell) [expr {$length / 2.0 + 0.145}]
-    set contact_y($cell) [expr {$type eq "n" ? -0.155 : -0.18}]
-    set bar_y($cell) [expr {$width / 2.0 + ($type eq "n" ? 0.12 : 0.14)}]
-    set bar_end($cell) [expr {$length / 2.0 - 0.02}]
+proc bar_end {cell} { global geometry; expr {[lindex $geometry($cell) 2] / 2.0 - 0.02} }
+proc reach {cell} {
+    global geometry
+    lassign $geometry($cell) type width
+    expr {$width / 2.0 + ($type eq "n" ? 0.285 : 0.31)}
 }
 
 # FLOORPLAN
-# One column of devices, nfets below and pfets above, with their contacts at
-# the sides of the column. Nets run on metal2 tracks beside the column and
-# reach the devices on metal1. Nets of one column only share a track position
-# with a net of the other.
-set pitch   2.5
-set ring_x  6.0
-set track_x(EN)   -2.6
-set track_x(PG)   -3.3
-set track_x(N1)   -3.3
-set track_x(PC)   -4.0
-set track_x(NR)   -4.0
-set track_x(NG)   -4.7
-set track_x(ARM)  2.6
-set track_x(ARMB) 3.3
-set track_x(IIN)  4.0
-set track_x(NC)   4.7
-foreach net [array names track_x] { set track_y($net) {} }
+# One column of devices, centred, nfets below and pfets above, each in its own
+# guard ring. Nets run on metal2 tracks and reach the devices on metal1, from a
+# contact either outwards or, for the long devices, inwards over the channel;
+# a gate takes its via on the contact bar where its track crosses the bar. The
+# left side faces the bus of the macro and holds the analog nets, the right
+# side the logic. Nets whose spans do not meet share a track.
+set ring_x 13.0
+set gap    0.6                           ;# poly to poly between rows
+set margin 1.3                           ;# poly to the ring's centre line
 
+array set track_x {
+    N1   -11.6  NR   -10.9  NG   -10.2  IIN  -9.5   NC   -8.8   nc2  -7.4
+    PG   -9.5   PC   -8.8   q    -8.1   u    -3.9
+    TB   -2.5   f1   -3.2   rs   -3.2   fp   -3.2   tb2  -4.6   tb4  -5.3
+    DET  2.5    FIRE 3.2    A    3.9    ENI  4.6    ARM  5.3    EN   6.0
+    OFF  6.7    OFFB 7.4    RSTB 8.1    TBB  8.8    OFFS 9.5    RST  10.2
+    f2   10.9   nc1  10.9   tb1  10.9   tb3  11.6
+}
+
+# ROUTING RECORD
+# Every metal1 piece at the height of a contact or a bar, and every via on a
+# track, so that the script can refuse a short before Magic sees one.
+set pieces {}
+set vias {}
+proc piece {y x1 x2 net} {
+    lappend ::pieces [list [format %.3f $y] [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $net]
+}
 proc to_track {net x y} {
-    global track_x track_y
-    m1_join [expr {min($x, $track_x($net))}] [expr {max($x, $track_x($net))}] $y
-    via1 $track_x($net) $y h
-    lappend track_y($net) $y
+    set track $::track_x($net)
+    m1_join [expr {min($x, $track)}] [expr {max($x, $track)}] $y
+    via1 $track $y h
+    piece $y [expr {min($x, $track) - 0.16}] [expr {max($x, $track) + 0.16}] $net
+    lappend ::vias [list $net $y]
 }
 
-# row: one device. left and right name the net of each contact (ring: the
-# guard ring on that side), gate names a track on the side that it leaves by
-# (left:NET, right:NET). Returns the height of the contact wires.
-proc row {cell y left right gate} {
-    global contact_x contact_y bar_y bar_end ring_x
+# row: one device centred on the column. left and right name the net of each
+# contact (ring: the guard ring on that side), gate the net of the gate.
+proc row {name cell left right gate} {
+    global y ring_x supply track_x row_y
+    set cx [contact_x $cell]
+    set cy [expr {$y + [contact_y $cell]}]
+    set by [expr {$y + [bar_y $cell]}]
+    set bar [bar_end $cell]
     place $cell 0 $y
-    set cy [expr {$y + $contact_y($cell)}]
+    set row_y($name) [list $y $cy]
+
     foreach side {-1 1} net [list $left $right] {
-        set cx [expr {$side * $contact_x($cell)}]
+        set x [expr {$side * $cx}]
         if {$net eq "ring"} {
-            m1_join [expr {min($cx, $side * $ring_x)}] [expr {max($cx, $side * $ring_x)}] $cy
+            m1_join [expr {min($x, $side * $ring_x)}] [expr {max($x, $side * $ring_x)}] $cy
+            piece $cy $x [expr {$side * $ring_x}] $supply
         } else {
-            to_track $net $cx $cy
+            to_track $net $x $cy
         }
+        piece $cy [expr {$x - 0.12}] [expr {$x + 0.12}] [expr {$net eq "ring" ? $supply : $net}]
     }
-    lassign [split $gate :] side target
-    set sign [expr {$side eq "left" ? -1 : 1}]
-    to_track $target [expr {$sign * $bar_end($cell)}] [expr {$y + $bar_y($cell)}]
-    return $cy
+
+    piece $by -$bar $bar $gate
+    set track $track_x($gate)
+    if {abs($track) <= $bar - 0.2} {
+        via1 $track $by h
+        lappend ::vias [list $gate $by]
+    } else {
+        to_track $gate [expr {$track < 0 ? -$bar : $bar}] $by
+    }
 }
 
-# NFET COLUMN
-# The pull-downs, then the EN buffer's nfets at the top, next to its pfets.
-set nfet_rows {
-    vb_enable_n ring  NC    right:ARM
-    vb_enable_n ring  IIN   right:ARM
-    vb_enable_n NG    ring  right:ARM
-    vb_enable_n NR    ring  right:ARM
-    vb_enable_n N1    ring  right:ARM
-    vb_enable_n ring  ARMB  right:ARM
-    vb_enable_n ring  ARM   left:EN
+# rows: a region's devices from the bottom up, spaced by their poly. Returns
+# the centre lines of its guard ring, bottom and top.
+proc rows {list bottom} {
+    global y gap margin
+    set previous ""
+    foreach {name cell left right gate} $list {
+        if {$previous eq ""} {
+            set y [expr {$bottom + $margin + [reach $cell]}]
+        } else {
+            set y [expr {$y + [reach $previous] + $gap + [reach $cell]}]
+        }
+        row $name $cell $left $right $gate
+        set previous $cell
+    }
+    list $bottom [expr {$y + [reach $previous] + $margin}]
 }
-set y 0.0
-foreach {cell left right gate} $nfet_rows {
-    set wire_y [row $cell $y $left $right $gate]
-    if {$left eq "ring"} {set vss_y $wire_y}
-    set top $y
-    set y [expr {$y + $pitch}]
-}
-set nfet_bottom -1.7
-set nfet_top [expr {$top + 1.7}]
 
-# PFET COLUMN
-# In its own n-well ring above the nfets: the EN buffer's pfets at the bottom,
-# then the pull-ups of PG and PC.
-set pfet_bottom [expr {$nfet_top + 2.0}]
-set y [expr {$pfet_bottom + 1.9}]
-set pfet_rows {
-    vb_enable_p ring  ARM   left:EN
-    vb_enable_p ring  ARMB  right:ARM
-    vb_enable_p PG    ring  right:ARMB
-    vb_enable_p PC    ring  right:ARMB
-}
-foreach {cell left right gate} $pfet_rows {
-    set wire_y [row $cell $y $left $right $gate]
-    if {$left eq "ring"} {set vdd_y $wire_y}
-    set top $y
-    set y [expr {$y + $pitch}]
-}
-set pfet_top [expr {$top + 1.7}]
+# NFET REGION
+# From the bottom: the timing capacitor and its discharge, the weak IIN and NC
+# switches, the core line switches, the logic, and the detector's diodes next
+# to the boundary, so that DET and FIRE stay short.
+set supply VSS
+lassign [rows {
+    XCT  vb_enable_cap     ring ring TB
+    XTD  vb_enable_drain   TB   ring NC
+    XNC2 vb_enable_weak    nc2  ring RST
+    XNC1 vb_enable_weak    nc2  nc1  RST
+    XNC0 vb_enable_weak    NC   nc1  RST
+    XII  vb_enable_weak    IIN  ring RST
+    XNG  vb_enable_logic_n NG   ring RST
+    XNR  vb_enable_logic_n NR   ring RST
+    XN1  vb_enable_logic_n N1   ring RST
+    XNT  vb_enable_logic_n ring TBB  TB
+    XNB  vb_enable_logic_n ring RSTB RST
+    XNR1 vb_enable_logic_n rs   ring A
+    XNR0 vb_enable_logic_n rs   RST  ENI
+    XNA  vb_enable_logic_n ring ARM  EN
+    XNE  vb_enable_logic_n ring ENI  ARM
+    XNO  vb_enable_fast_n  ring OFFB OFF
+    XNP  vb_enable_logic_n ring OFFS OFFB
+    XNF3 vb_enable_logic_n ring f2   RST
+    XNF2 vb_enable_logic_n ring f2   OFFS
+    XNF1 vb_enable_logic_n f1   f2   TBB
+    XNF0 vb_enable_logic_n f1   A    FIRE
+    XDL  vb_enable_fast_n  ring DET  RST
+    XND  vb_enable_fast_n  ring FIRE DET
+    XUD1 vb_enable_diode   u    ring u
+    XUD0 vb_enable_diode   u    ring u
+    XUM  vb_enable_diode   ring DET  u
+} 0.0] nfet_bottom nfet_top
+
+# PFET REGION
+# From the boundary: the detector's copies, the PG and PC switches beside them,
+# the logic, and the timer chain at the top.
+set supply VDD
+lassign [rows {
+    XQC  vb_enable_cascode q    DET  PC
+    XQP  vb_enable_copy    q    ring PG
+    XUP  vb_enable_copy    u    ring PG
+    XPC  vb_enable_logic_p PC   ring RSTB
+    XPG  vb_enable_logic_p PG   ring RSTB
+    XPD  vb_enable_fast_p  ring FIRE DET
+    XPF0 vb_enable_logic_p ring A    FIRE
+    XPF1 vb_enable_logic_p ring A    TBB
+    XPF2 vb_enable_logic_p fp   A    OFFS
+    XPF3 vb_enable_logic_p fp   ring RST
+    XPR1 vb_enable_logic_p ring RST  A
+    XPR0 vb_enable_logic_p ring RST  ENI
+    XPB  vb_enable_logic_p ring RSTB RST
+    XPE  vb_enable_logic_p ring ENI  ARM
+    XPA  vb_enable_logic_p ring ARM  EN
+    XPO  vb_enable_fast_p  ring OFFB OFF
+    XPP  vb_enable_logic_p ring OFFS OFFB
+    XPT  vb_enable_logic_p ring TBB  TB
+    XTC0 vb_enable_timer   TB   tb1  OFFS
+    XTC1 vb_enable_timer   tb2  tb1  OFFS
+    XTC2 vb_enable_timer   tb2  tb3  OFFS
+    XTC3 vb_enable_timer   tb4  tb3  OFFS
+    XTC4 vb_enable_timer   tb4  ring OFFS
+} [expr {$nfet_top + 2.0}]] pfet_bottom pfet_top
 
 # GUARD RINGS
-# A substrate ring on VSS around the nfets and an n-well ring on VDD around the
-# pfets. The contacts marked ring reach them on metal1.
 ring 0 [expr {($nfet_bottom + $nfet_top) / 2.0}] [expr {2 * $ring_x}] [expr {$nfet_top - $nfet_bottom}] ptap
 ring 0 [expr {($pfet_bottom + $pfet_top) / 2.0}] [expr {2 * $ring_x}] [expr {$pfet_top - $pfet_bottom}] ntap
 
+# LABEL PLACES
+# Each port is labelled where the macro's drop to a channel lands: the analog
+# ports beside their switches, EN, ARM and OFF beside their gates, each at a
+# height of its own so that no two drops meet.
+array set label_row {
+    EN XNA  ARM XNE  OFF XNO
+    PG XPG  PC XPC  N1 XN1  NR XNR  NG XNG  IIN XII  NC XNC0
+}
+foreach net [array names label_row] {
+    lappend vias [list $net [lindex $row_y($label_row($net)) 0]]
+}
+
 # TRACKS
-# Each net's track runs over its own wires, and its port label sits halfway.
-foreach net [array names track_y] {
-    if {[llength $track_y($net)] == 0} continue
-    set ys [lsort -real $track_y($net)]
-    set x $track_x($net)
+foreach {net y} [join $vias] {
+    lappend track_ys($net) $y
+}
+set spans {}
+foreach net [array names track_ys] {
+    set ys [lsort -real $track_ys($net)]
     set low [expr {[lindex $ys 0] - 0.25}]
     set high [expr {[lindex $ys end] + 0.25}]
+    set x $track_x($net)
     rect metal2 [expr {$x - 0.16}] $low [expr {$x + 0.16}] $high
-    set label_y($net) [expr {($low + $high) / 2.0}]
+    lappend spans [list $x $low $high $net]
+}
+
+# CHECKS
+# Two nets on one track must leave a gap, and so must two metal1 pieces at one
+# height.
+foreach a $spans {
+    foreach b $spans {
+        lassign $a xa la ha na
+        lassign $b xb lb hb nb
+        if {$na ne $nb && $xa == $xb && $la < $hb + 0.2 && $lb < $ha + 0.2} {
+            fail "tracks of $na and $nb meet at x = $xa"
+        }
+    }
+}
+foreach a $pieces {
+    foreach b $pieces {
+        lassign $a ya la ha na
+        lassign $b yb lb hb nb
+        if {$na ne $nb && $ya == $yb && $la < $hb + 0.2 && $lb < $ha + 0.2} {
+            fail "metal1 of $na and $nb meet at y = $ya"
+        }
+    }
 }
 
 # LABELS
-# Ports in the schematic's order, then ARMB.
+# Ports in the schematic's order. VDD and VSS sit on the ring wires of XPD and
+# XND, where the macro's straps reach the right side of each ring.
 set outside [expr {0.6 - $ring_x}]
-tag VDD metal1 $outside $vdd_y 1
-tag VSS metal1 $outside $vss_y 1
-foreach net {EN PG PC N1 NR NG IIN NC ARM} {
-    tag $net metal2 $track_x($net) $label_y($net) 1
+tag VDD metal1 $outside [lindex $row_y(XPD) 1] 1
+tag VSS metal1 $outside [lindex $row_y(XND) 1] 1
+foreach net {EN PG PC N1 NR NG IIN NC ARM OFF} {
+    tag $net metal2 $track_x($net) [lindex $row_y($label_row($net)) 0] 1
 }
-tag ARMB metal2 $track_x(ARMB) $label_y(ARMB)
 
 finish vb_enable
 quit -noprompt
