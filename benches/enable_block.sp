@@ -1,29 +1,40 @@
 vb_enable alone, armed and running
 
-* SUPPLY
+* SUPPLIES
+* The running copy has a supply of its own, so that its current is the
+* detector's and the logic's.
 vsup VDD 0 {vdd}
+vsupr VDDR 0 {vdd}
 vss VSS 0 0
 
 * ARMED
-* EN falls at 10 us. Each switched net carries the current of its branch in
-* operation, towards the other rail, as it would while the core still runs.
+* EN falls at 10 us, and OFF is held low as vb_startup holds it while armed.
+* PG and PC each sink the start-up kick, which a reset by the detector runs
+* against the switches because the pull-up keeps its supply. kick comes from
+* the corner table: the kick of the extracted vb_startup with PG and PC at VDD,
+* rounded up. With PG and PC at VDD every pfet branch is off, so the N nets and
+* the output lines each take only 1 nA from VDD, a leakage-level current.
 vena ENA 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 rena ENA EN_A 1k
-Xarmed VDD VSS EN_A PG_A PC_A N1_A NR_A NG_A IIN_A NC_A ARM_A vb_enable
-ipg PG_A VSS 42.8n $ diode branch, two units
-ipc PC_A VSS 21.4n $ cascode bias branch
-in1 VDD N1_A 42.8n
-inr VDD NR_A 42.8n
-ing VDD NG_A 42.8n
-iiin VDD IIN_A 85.7n $ four units
-inc VDD NC_A 21.4n
+voffa OFF_A 0 0
+Xarmed VDD VSS EN_A PG_A PC_A N1_A NR_A NG_A IIN_A NC_A ARM_A OFF_A vb_enable
+ipg PG_A VSS {kick}
+ipc PC_A VSS {kick}
+in1 VDD N1_A 1n
+inr VDD NR_A 1n
+ing VDD NG_A 1n
+iiin VDD IIN_A 1n
+inc VDD NC_A 1n
 
 * RUNNING
-* EN rises at 10 us. Each switched net is held at its level in the running
-* macro (tt), so the source current is the leakage of its switch.
+* Each switched net is held at its level in the running macro (tt), so that
+* its source carries the leakage of its switch. EN rises at 10 us and OFF at
+* 20 us, as the latch releases once the kick has started the core; while OFF
+* is low the timer charges TB, which lets the reset end.
 venr ENR 0 pwl(0 0 10u 0 10.001u {vdd})
 renr ENR EN_R 1k
-Xrunning VDD VSS EN_R PG_R PC_R N1_R NR_R NG_R IIN_R NC_R ARM_R vb_enable
+voffr OFF_R 0 pwl(0 0 20u 0 20.001u {vdd})
+Xrunning VDDR VSS EN_R PG_R PC_R N1_R NR_R NG_R IIN_R NC_R ARM_R OFF_R vb_enable
 vpg PG_R 0 {vdd - 0.95}
 vpc PC_R 0 {vdd - 1.12}
 vn1 N1_R 0 0.54
@@ -36,7 +47,8 @@ vnc NC_R 0 0.52
 
 .control
 set num_threads=1
-save v(vdd) v(pg_a) v(pc_a) v(n1_a) v(nr_a) v(ng_a) v(iin_a) v(nc_a) v(arm_a) i(vpg) i(vpc) i(vn1) i(vnr) i(vng) i(viin) i(vnc)
+save v(vdd) v(pg_a) v(pc_a) v(n1_a) v(nr_a) v(ng_a) v(iin_a) v(nc_a) v(arm_a)
++ i(vsupr) i(vpg) i(vpc) i(vn1) i(vnr) i(vng) i(viin) i(vnc)
 tran 1u 1m
 
 * ARMED LEVELS
@@ -80,5 +92,10 @@ let leak[5] = leak_iin
 let leak[6] = leak_nc
 let leak_pa = vecmax(abs(leak)) * 1e12
 echo "leak_pa = $&leak_pa"
+
+* DETECTOR SUPPLY
+meas tran running_supply avg i(vsupr) from=0.9m to=1m
+let trigger_na = -running_supply * 1e9
+echo "trigger_na = $&trigger_na"
 .endc
 .end
