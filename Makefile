@@ -156,9 +156,9 @@ layout:
 	  cat build/layout/$(TOP).log; echo "layout/$(TOP).tcl wrote no LEF"; status=1; fi; \
 	exit $$status
 
-# The six leaves in rows, in the order of the list, the core alone and the
+# The seven leaves in rows, in the order of the list, the core alone and the
 # whole macro.
-PNG_LEAVES := vb_output_mirror vb_core vb_pmirror vb_startup vb_cascode_bias vb_trim_switch
+PNG_LEAVES := vb_output_mirror vb_core vb_pmirror vb_startup vb_cascode_bias vb_trim_switch vb_enable
 
 layout-png: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/layout/vb_core.gds doc/vb_core_layout.png

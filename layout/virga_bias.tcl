@@ -125,9 +125,11 @@ proc top {cell} { global origin extent; expr {[lindex $origin($cell) 1] + [linde
 # From the edge inwards: the VSS ring over the p+ tap ring, the VDD ring, then
 # the leaves. Three rows: the output mirror, turned so that its gate lines face
 # the trim switch, along the bottom; vb_core and vb_pmirror above it, tops
-# level; the start-up, cascode bias, enable and trim switch leaves on top.
-# Channel 2 between the upper rows holds the bus of the nets that set the
-# current, channel 3 above the top row the trim and enable lines.
+# level; on top the enable leaf and the start-up leaf side by side from the
+# left, so that ARM and OFF stay short, then the cascode bias, and the trim
+# switch at the right. Channel 2 between the upper rows holds the bus of the
+# nets that set the current, channel 3 above the top row the trim and enable
+# lines.
 set ring_width  1.5
 set vdd_inner   3.6                      ;# inner edge of the VDD ring from the edge
 set margin      4.6                      ;# edge to the leaves
@@ -151,17 +153,14 @@ foreach net $bus index [lsearch -all $bus *] {
 }
 set row2_bottom [expr {$bus_bottom + ([llength $bus] - 1) * $pitch + 1.2}]
 
-set trim_left [expr {$macro_width - $margin - $width(vb_trim_switch)}]
-put vb_trim_switch $trim_left $row2_bottom
-set enable_left [expr {$trim_left - $spacing - $width(vb_enable)}]
-put vb_enable $enable_left $row2_bottom
-set cascode_left [expr {$enable_left - $spacing - $width(vb_cascode_bias)}]
-put vb_cascode_bias $cascode_left $row2_bottom
-put vb_startup [expr {$cascode_left - $spacing - $width(vb_startup)}] $row2_bottom
+put vb_enable $margin $row2_bottom
+put vb_startup [expr {[right vb_enable] + $spacing}] $row2_bottom
+put vb_cascode_bias [expr {[right vb_startup] + $spacing}] $row2_bottom
+put vb_trim_switch [expr {$macro_width - $margin - $width(vb_trim_switch)}] $row2_bottom
 set row2_height [expr {max($height(vb_startup), $height(vb_cascode_bias), $height(vb_trim_switch), $height(vb_enable))}]
 set row2_top [expr {$row2_bottom + $row2_height}]
 
-set lines {EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ARM}
+set lines {EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ARM OFF}
 set lines_bottom [expr {$row2_top + 1.2}]
 foreach net $lines index [lsearch -all $lines *] {
     set track_y($net) [expr {$lines_bottom + $index * $pitch}]
@@ -232,7 +231,7 @@ for {set y 10.0} {$y < $H - 5.0} {set y [expr {$y + 10.0}]} {
 if {[right vb_pmirror] + 3.0 > [lindex [pin_at vb_output_mirror CG4] 0]} {
     fail "vb_pmirror reaches the bit lines beside it"
 }
-if {[left vb_startup] < $margin} { fail "the top row does not fit" }
+if {[right vb_cascode_bias] + $spacing > [left vb_trim_switch]} { fail "the top row does not fit" }
 
 # VSS INTO THE LEAVES
 # Metal1 bridges from the guard rings of vb_core and vb_output_mirror to the
@@ -404,14 +403,18 @@ foreach bit {4 3 2 1 0} {
     rect metal3 [expr {$x - 0.25}] [expr {$ty - 0.2}] $W [expr {$ty + 0.2}]
 }
 
-# ENABLE AND ARM
-# Both in channel 3, away from the bus: EN from vb_enable to the right edge,
-# ARM from vb_enable to vb_startup.
+# ENABLE, ARM AND OFF
+# All in channel 3, away from the bus: EN from vb_enable to the right edge,
+# ARM and OFF from vb_enable to vb_startup. The start-up leaf labels OFF beside
+# ARM, so its drop leaves from lower down the OFF track.
 drop [pin_at vb_enable EN] 2 h EN
 drop [pin_at vb_enable ARM] 2 h ARM
 drop [pin_at vb_startup ARM] 2 h ARM
+drop [pin_at vb_enable OFF] 2 h OFF
+drop [pin_at vb_startup OFF 0 -2.0] 2 h OFF
 rect metal3 [expr {$track_x(EN) - 0.25}] [expr {$track_y(EN) - 0.2}] $W [expr {$track_y(EN) + 0.2}]
 m3_run {*}$track_x(ARM) $track_y(ARM)
+m3_run {*}$track_x(OFF) $track_y(OFF)
 
 # PINS
 # Every pin is labelled on its metal at the edge: VDD and VSS at the top, the
