@@ -53,7 +53,8 @@ proc reach {cell} {
 # contact either outwards or, for the long devices, inwards over the channel;
 # a gate takes its via on the contact bar where its track crosses the bar. The
 # left side faces the bus of the macro and holds the analog nets, the right
-# side the logic. Nets whose spans do not meet share a track.
+# side the logic. Nets whose spans do not meet share a track. EN, ARM and ENI
+# hold still while the detector decides, so they run between DET, FIRE and OFF.
 set ring_x 13.0
 set gap    0.6                           ;# poly to poly between rows
 set margin 1.3                           ;# poly to the ring's centre line
@@ -61,9 +62,9 @@ set margin 1.3                           ;# poly to the ring's centre line
 array set track_x {
     N1   -11.6  NR   -10.9  NG   -10.2  IIN  -9.5   NC   -8.8   nc2  -7.4
     PG   -9.5   PC   -8.8   q    -8.1   u    -3.9
-    TB   -2.5   f1   -3.2   rs   -3.2   fp   -3.2   tb2  -4.6   tb4  -5.3
-    DET  2.5    FIRE 3.2    A    3.9    ENI  4.6    ARM  5.3    EN   6.0
-    OFF  6.7    OFFB 7.4    RSTB 8.1    TBB  8.8    OFFS 9.5    RST  10.2
+    TB   -2.5   f1   -5.3   rs   -3.2   fp   -3.2   tb2  -4.6   tb4  -5.3
+    DET  2.5    EN   3.2    FIRE 3.9    ARM  4.6    OFF  5.3    ENI  6.0
+    A    6.7    OFFB 7.4    RSTB 8.1    TBB  8.8    OFFS 9.5    RST  10.2
     f2   10.9   nc1  10.9   tb1  10.9   tb3  11.6
 }
 
@@ -134,8 +135,9 @@ proc rows {list bottom} {
 
 # NFET REGION
 # From the bottom: the timing capacitor and its discharge, the weak IIN and NC
-# switches, the core line switches, the logic, and the detector's diodes next
-# to the boundary, so that DET and FIRE stay short.
+# switches, the core line switches, the logic and the detector's diodes, then
+# the inverters on DET and OFF at the boundary, so that DET, FIRE and OFF stay
+# short.
 set supply VSS
 lassign [rows {
     XCT  vb_enable_cap     ring ring TB
@@ -153,31 +155,32 @@ lassign [rows {
     XNR0 vb_enable_logic_n rs   RST  ENI
     XNA  vb_enable_logic_n ring ARM  EN
     XNE  vb_enable_logic_n ring ENI  ARM
-    XNO  vb_enable_fast_n  ring OFFB OFF
     XNP  vb_enable_logic_n ring OFFS OFFB
     XNF3 vb_enable_logic_n ring f2   RST
     XNF2 vb_enable_logic_n ring f2   OFFS
     XNF1 vb_enable_logic_n f1   f2   TBB
-    XNF0 vb_enable_logic_n f1   A    FIRE
-    XDL  vb_enable_fast_n  ring DET  RST
-    XND  vb_enable_fast_n  ring FIRE DET
     XUD1 vb_enable_diode   u    ring u
     XUD0 vb_enable_diode   u    ring u
     XUM  vb_enable_diode   ring DET  u
+    XNF0 vb_enable_logic_n f1   A    FIRE
+    XDL  vb_enable_fast_n  ring DET  RST
+    XNO  vb_enable_fast_n  ring OFFB OFF
+    XND  vb_enable_fast_n  ring FIRE DET
 } 0.0] nfet_bottom nfet_top
 
 # PFET REGION
-# From the boundary: the detector's copies, the PG and PC switches beside them,
-# the logic, and the timer chain at the top.
+# From the boundary: the inverters on DET and OFF, the detector's copies, the
+# PG and PC switches beside them, the logic, and the timer chain at the top.
 set supply VDD
 lassign [rows {
+    XPD  vb_enable_fast_p  ring FIRE DET
+    XPO  vb_enable_fast_p  ring OFFB OFF
+    XPF0 vb_enable_logic_p ring A    FIRE
     XQC  vb_enable_cascode q    DET  PC
     XQP  vb_enable_copy    q    ring PG
     XUP  vb_enable_copy    u    ring PG
     XPC  vb_enable_logic_p PC   ring RSTB
     XPG  vb_enable_logic_p PG   ring RSTB
-    XPD  vb_enable_fast_p  ring FIRE DET
-    XPF0 vb_enable_logic_p ring A    FIRE
     XPF1 vb_enable_logic_p ring A    TBB
     XPF2 vb_enable_logic_p fp   A    OFFS
     XPF3 vb_enable_logic_p fp   ring RST
@@ -186,7 +189,6 @@ lassign [rows {
     XPB  vb_enable_logic_p ring RSTB RST
     XPE  vb_enable_logic_p ring ENI  ARM
     XPA  vb_enable_logic_p ring ARM  EN
-    XPO  vb_enable_fast_p  ring OFFB OFF
     XPP  vb_enable_logic_p ring OFFS OFFB
     XPT  vb_enable_logic_p ring TBB  TB
     XTC0 vb_enable_timer   TB   tb1  OFFS
