@@ -12,14 +12,15 @@ vss VSS 0 0
 * PG and PC each sink the start-up kick, which a reset by the detector runs
 * against the switches because the pull-up keeps its supply. kick comes from
 * the corner table: the kick of the extracted vb_startup with PG and PC at VDD,
-* rounded up. With PG and PC at VDD every pfet branch is off, so the N nets and
+* rounded up, switched on at 20 us once the switches hold, because before EN
+* falls nothing holds PG and PC against an ideal sink. With PG and PC at VDD every pfet branch is off, so the N nets and
 * the output lines each take only 1 nA from VDD, a leakage-level current.
 vena ENA 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 rena ENA EN_A 1k
 voffa OFF_A 0 0
 Xarmed VDD VSS EN_A PG_A PC_A N1_A NR_A NG_A IIN_A NC_A ARM_A OFF_A vb_enable
-ipg PG_A VSS {kick}
-ipc PC_A VSS {kick}
+ipg PG_A VSS pwl(0 0 20u 0 21u {kick})
+ipc PC_A VSS pwl(0 0 20u 0 21u {kick})
 in1 VDD N1_A 1n
 inr VDD NR_A 1n
 ing VDD NG_A 1n

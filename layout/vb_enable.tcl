@@ -19,7 +19,8 @@ set cells {
     vb_enable_cap      n 10   16
     vb_enable_timer    p 0.5  16
     vb_enable_cascode  p 0.9  14
-    vb_enable_copy     p 1.2  6
+    vb_enable_copy     p 1.2  12
+    vb_enable_hold     p 1.5  3
     vb_enable_diode    n 2    6
 }
 foreach {cell type width length} $cells {
@@ -179,8 +180,8 @@ lassign [rows {
     XQC  vb_enable_cascode q    DET  PC
     XQP  vb_enable_copy    q    ring PG
     XUP  vb_enable_copy    u    ring PG
-    XPC  vb_enable_logic_p PC   ring RSTB
-    XPG  vb_enable_logic_p PG   ring RSTB
+    XPC  vb_enable_hold    PC   ring RSTB
+    XPG  vb_enable_hold    PG   ring RSTB
     XPF1 vb_enable_logic_p ring A    TBB
     XPF2 vb_enable_logic_p fp   A    OFFS
     XPF3 vb_enable_logic_p fp   ring RST
