@@ -23,44 +23,35 @@ XPD FIRE DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1
 XND FIRE DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * RESET
-* A falls when FIRE has risen while the start-up latch is released (OFF high)
-* and TB is low. RST then holds DET low, so A stays low until the timer has
-* charged TB. While the latch is armed the kick is starting the core and the
-* detector is ignored. RST is high while EN is low or A is low, and holds the
-* macro in its armed power-on state. The start-up pull-up keeps its supply
-* through a reset by the detector, so the kick is ready when the reset ends,
-* and XI in vb_startup arms the latch from PC and NR.
-XPF0 A  FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ not of FIRE and TBB and (OFFS or RST)
+* A falls when FIRE has risen while TB is low, and RST then holds DET low, so A
+* stays low until the timer has charged TB. RST is high while EN is low or A is
+* low. It pulls the core nets, IIN and NC to VSS and arms the start-up latch
+* through OFF. The start-up pull-up keeps its supply through a reset by the
+* detector, so the kick is ready when the reset ends. At power-on DET starts at
+* VSS, so every cold start begins with a reset of a few microseconds.
+XPF0 A  FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ nand of FIRE and TBB
 XPF1 A  TBB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPF2 A  OFFS fp  VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPF3 fp RST  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XNF0 A  FIRE f1  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNF1 f1 TBB  f2  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNF2 f2 OFFS VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNF3 f2 RST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XPO OFFB OFF  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ OFF sits two diode drops below VDD while armed
-XNO OFFB OFF  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPP OFFS OFFB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XNP OFFS OFFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XNF1 f1 TBB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XPR0 RST ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ nand of ENI and A
 XPR1 RST A   VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XNR0 RST ENI rs  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XNR1 rs  A   VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XPB RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XNB RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XOA OFF  RST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ arms the start-up latch, as XOD does while EN is low
 XDL DET  RST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small drain on DET
 
 * RESET TIMER
-* TB charges over a few microseconds while the start-up latch is armed, which
-* ends a reset once XI has armed the latch and keeps the detector out of every
-* start. Only a copy of the running core discharges it again, about 100 us
-* after the latch has released. TB sits at VSS in operation and stays there
+* RST charges TB over a few microseconds, which ends a reset. Only a copy of
+* the running core discharges it again, about 100 us after the core has
+* started, so the detector stays out of the start that a reset begins. TB sits at VSS in operation and stays there
 * through a supply interruption.
-XTC0 TB  OFFS tb1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ five in series, weak
-XTC1 tb1 OFFS tb2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTC2 tb2 OFFS tb3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTC3 tb3 OFFS tb4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTC4 tb4 OFFS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTC0 TB  RSTB tb1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ five in series, weak
+XTC1 tb1 RSTB tb2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTC2 tb2 RSTB tb3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTC3 tb3 RSTB tb4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTC4 tb4 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTD  TB  NC   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about the NC diode's current, small load on NC
 XCT  VSS TB   VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ timing gate capacitor, about 1.4 pF
 XPT  TBB TB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08

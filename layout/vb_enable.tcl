@@ -63,10 +63,10 @@ set margin 1.3                           ;# poly to the ring's centre line
 array set track_x {
     N1   -11.6  NR   -10.9  NG   -10.2  IIN  -9.5   NC   -8.8   nc2  -7.4
     PG   -9.5   PC   -8.8   q    -8.1   u    -3.9
-    TB   -2.5   f1   -5.3   rs   -3.2   fp   -3.2   tb2  -4.6   tb4  -5.3
+    TB   -2.5   f1   -5.3   rs   -3.2   tb2  -4.6   tb4  -5.3
     DET  2.5    EN   3.2    FIRE 3.9    ARM  4.6    OFF  5.3    ENI  6.0
-    A    6.7    OFFB 7.4    RSTB 8.1    TBB  8.8    OFFS 9.5    RST  10.2
-    f2   10.9   nc1  10.9   tb1  10.9   tb3  11.6
+    A    6.7    RSTB 8.1    TBB  8.8    RST  10.2
+    nc1  10.9   tb1  10.9   tb3  11.6
 }
 
 # ROUTING RECORD
@@ -137,8 +137,7 @@ proc rows {list bottom} {
 # NFET REGION
 # From the bottom: the timing capacitor and its discharge, the weak IIN and NC
 # switches, the core line switches, the logic and the detector's diodes, then
-# the inverters on DET and OFF at the boundary, so that DET, FIRE and OFF stay
-# short.
+# the inverter on DET at the boundary, so that DET and FIRE stay short.
 set supply VSS
 lassign [rows {
     XCT  vb_enable_cap     ring ring TB
@@ -156,26 +155,22 @@ lassign [rows {
     XNR0 vb_enable_logic_n rs   RST  ENI
     XNA  vb_enable_logic_n ring ARM  EN
     XNE  vb_enable_logic_n ring ENI  ARM
-    XNP  vb_enable_logic_n ring OFFS OFFB
-    XNF3 vb_enable_logic_n ring f2   RST
-    XNF2 vb_enable_logic_n ring f2   OFFS
-    XNF1 vb_enable_logic_n f1   f2   TBB
+    XNF1 vb_enable_logic_n f1   ring TBB
     XUD1 vb_enable_diode   u    ring u
     XUD0 vb_enable_diode   u    ring u
     XUM  vb_enable_diode   ring DET  u
     XNF0 vb_enable_logic_n f1   A    FIRE
     XDL  vb_enable_fast_n  ring DET  RST
-    XNO  vb_enable_fast_n  ring OFFB OFF
+    XOA  vb_enable_logic_n ring OFF  RST
     XND  vb_enable_fast_n  ring FIRE DET
 } 0.0] nfet_bottom nfet_top
 
 # PFET REGION
-# From the boundary: the inverters on DET and OFF, the detector's copies, the
+# From the boundary: the inverter on DET, the detector's copies, the
 # PG and PC switches beside them, the logic, and the timer chain at the top.
 set supply VDD
 lassign [rows {
     XPD  vb_enable_fast_p  ring FIRE DET
-    XPO  vb_enable_fast_p  ring OFFB OFF
     XPF0 vb_enable_logic_p ring A    FIRE
     XQC  vb_enable_cascode q    DET  PC
     XQP  vb_enable_copy    q    ring PG
@@ -183,20 +178,17 @@ lassign [rows {
     XPC  vb_enable_hold    PC   ring RSTB
     XPG  vb_enable_hold    PG   ring RSTB
     XPF1 vb_enable_logic_p ring A    TBB
-    XPF2 vb_enable_logic_p fp   A    OFFS
-    XPF3 vb_enable_logic_p fp   ring RST
     XPR1 vb_enable_logic_p ring RST  A
     XPR0 vb_enable_logic_p ring RST  ENI
     XPB  vb_enable_logic_p ring RSTB RST
     XPE  vb_enable_logic_p ring ENI  ARM
     XPA  vb_enable_logic_p ring ARM  EN
-    XPP  vb_enable_logic_p ring OFFS OFFB
     XPT  vb_enable_logic_p ring TBB  TB
-    XTC0 vb_enable_timer   TB   tb1  OFFS
-    XTC1 vb_enable_timer   tb2  tb1  OFFS
-    XTC2 vb_enable_timer   tb2  tb3  OFFS
-    XTC3 vb_enable_timer   tb4  tb3  OFFS
-    XTC4 vb_enable_timer   tb4  ring OFFS
+    XTC0 vb_enable_timer   TB   tb1  RSTB
+    XTC1 vb_enable_timer   tb2  tb1  RSTB
+    XTC2 vb_enable_timer   tb2  tb3  RSTB
+    XTC3 vb_enable_timer   tb4  tb3  RSTB
+    XTC4 vb_enable_timer   tb4  ring RSTB
 } [expr {$nfet_top + 2.0}]] pfet_bottom pfet_top
 
 # GUARD RINGS
@@ -208,7 +200,7 @@ ring 0 [expr {($pfet_bottom + $pfet_top) / 2.0}] [expr {2 * $ring_x}] [expr {$pf
 # ports beside their switches, EN, ARM and OFF beside their gates, each at a
 # height of its own so that no two drops meet.
 array set label_row {
-    EN XNA  ARM XNE  OFF XNO
+    EN XNA  ARM XNE  OFF XOA
     PG XPG  PC XPC  N1 XN1  NR XNR  NG XNG  IIN XII  NC XNC0
 }
 foreach net [array names label_row] {
