@@ -10,15 +10,18 @@ XNE ENI ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.
 
 * COLLAPSE DETECTOR
 * A cascoded and a plain copy of the mirror current. While the core runs PC
-* leaves the cascode its headroom, the cascoded copy wins against half the
-* plain copy and DET stays high. After a supply dip PC sits near or above PG,
-* the cascoded copy starves, DET falls and FIRE rises.
+* sits 150 to 190 mV below PG, the cascoded copy wins against 2/3 of the plain
+* copy and DET stays high. The weak cascode starves once PC comes within about
+* 35 mV of PG, as it does after a supply dip, and then DET falls and FIRE
+* rises.
 XQP q   PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=12 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about a quarter of a mirror unit
 XQC DET PC q   VDD sky130_fd_pr__pfet_01v8 w=0.9 l=14 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ weaker than a mirror cascode, starves first
 XUP u   PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=12 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the same, no cascode
-XUD0 u  u  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two diode units
+XUD0 u  u  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three diode units
 XUD1 u  u  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUM DET u  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, half the plain copy
+XUD2 u  u  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUM0 DET u VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 2/3 of the plain copy
+XUM1 DET u VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD FIRE DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gates, DET moves on a fraction of a nanoampere
 XND FIRE DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -156,9 +156,11 @@ lassign [rows {
     XNA  vb_enable_logic_n ring ARM  EN
     XNE  vb_enable_logic_n ring ENI  ARM
     XNF1 vb_enable_logic_n f1   ring TBB
+    XUD2 vb_enable_diode   u    ring u
     XUD1 vb_enable_diode   u    ring u
     XUD0 vb_enable_diode   u    ring u
-    XUM  vb_enable_diode   ring DET  u
+    XUM1 vb_enable_diode   ring DET  u
+    XUM0 vb_enable_diode   ring DET  u
     XNF0 vb_enable_logic_n f1   A    FIRE
     XDL  vb_enable_fast_n  ring DET  RST
     XOA  vb_enable_logic_n ring OFF  RST
