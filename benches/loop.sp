@@ -39,11 +39,11 @@ XLB LB VDD VSS next_stage
 set num_threads=1
 
 * OPERATING POINT
-* Taken from a transient of 2 ms from power-on, as the macro starts, because
+* Taken from a transient of 0.6 ms from power-on, as the macro starts, because
 * the DC solution is not unique while the start-up latch and the reset of
 * vb_enable can hold either state. The check below still rejects an operating
 * point where the core has not started.
-optran 0 0 0 1u 2m 0
+optran 0 0 0 1u 0.6m 0
 op
 let vsg_pg = v(vdd) - v(pg)
 let ia_op = i(vma) * 1e9

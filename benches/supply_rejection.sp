@@ -45,7 +45,7 @@ set wr_vecnames
 set numdgt=8
 
 * OPERATING POINT
-* Every case takes it from a transient of 2 ms from power-on, as the macro
+* Every case takes it from a transient of 0.6 ms from power-on, as the macro
 * starts, because the DC solution is not unique while the start-up latch and
 * the reset of vb_enable can hold either state. A reset clears the setting, so
 * each case gives it again.
@@ -58,7 +58,7 @@ set numdgt=8
 alterparam hold_a=1
 alterparam hold_b=0
 reset
-optran 0 0 0 1u 2m 0
+optran 0 0 0 1u 0.6m 0
 op
 let vsg_pg = v(vdd) - v(pg)
 let ia_op = i(vma) * 1e9
@@ -78,7 +78,7 @@ set plot_held_a = $curplot
 alterparam hold_a=0
 alterparam hold_b=1
 reset
-optran 0 0 0 1u 2m 0
+optran 0 0 0 1u 0.6m 0
 op
 let vsg_pg = v(vdd) - v(pg)
 let ia_op = i(vma) * 1e9
@@ -98,7 +98,7 @@ set plot_held_b = $curplot
 alterparam hold_a=0
 alterparam hold_b=0
 reset
-optran 0 0 0 1u 2m 0
+optran 0 0 0 1u 0.6m 0
 op
 let vsg_pg = v(vdd) - v(pg)
 let ia_op = i(vma) * 1e9

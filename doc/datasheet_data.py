@@ -23,6 +23,7 @@ COMPARE_COLUMNS = ("code", "transistor_a_na", "transistor_b_na", "model_a_na", "
 SWEEP_COLUMNS = ("code", "temperature_c", "vdd_v", "output_a_na", "output_b_na")
 CODES = 32
 MODEL_BENCHES = ("model",)
+REJECTION_COLUMNS = ("frequency", "held_a", "held_b", "loaded_a", "loaded_b")
 LINE_LEVELS = (("low", 1.62), ("nominal", 1.8), ("high", 1.98))  # V, the line bench's supply steps
 LINE_RESULT = re.compile(r"^(?P<name>i[ab]_(?:low|nominal|high))\s*=\s*(?P<value>\S+)")
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
@@ -386,6 +387,31 @@ def read_startup(folder, ramp):
         "output_a_na": waveforms["i(vma)"] * 1e9,
         "output_b_na": waveforms["i(vmb)"] * 1e9,
     }
+
+
+def read_rejection(folder):
+    """The supply rejection bench's curves in nA/V against frequency in Hz."""
+    path = Path(folder) / "supply_rejection.txt"
+    try:
+        handle = open(path)
+    except FileNotFoundError:
+        raise DataError(f"{path}: missing") from None
+    with handle:
+        header = handle.readline().split()
+        if tuple(header) != REJECTION_COLUMNS:
+            raise DataError(f"{path}: columns {header}, expected {' '.join(REJECTION_COLUMNS)}")
+        rows = []
+        for line_number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(REJECTION_COLUMNS):
+                raise DataError(f"{path}:{line_number}: {len(fields)} fields, expected {len(REJECTION_COLUMNS)}")
+            rows.append([number(path, line_number, field) for field in fields])
+    if len(rows) < 2:
+        raise DataError(f"{path}: no data")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0) or table[0, 0] <= 0:
+        raise DataError(f"{path}: frequency does not rise from above 0 Hz")
+    return {name: table[:, k] for k, name in enumerate(REJECTION_COLUMNS)}
 
 
 def read_line_points(folder):

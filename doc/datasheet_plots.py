@@ -91,6 +91,7 @@ def load(arguments):
     inputs["trimdac"] = data.read_trimdac(spec / "trimdac" / "tt")
     inputs["compare"] = data.read_compare(spec / "model" / "tt" / "compare.csv")
     inputs["lot"] = data.read_lot(arguments.lot)
+    inputs["rejection"] = {corner: data.read_rejection(spec / "supply_rejection" / corner) for corner in CORNERS}
     inputs["startup"] = {(corner, ramp): data.read_startup(spec / "startup" / corner, ramp)
                          for corner in ("ss", "ff") for ramp in ("fast", "slow")}
     data.check_png(arguments.layout)
@@ -285,6 +286,20 @@ def plot_startup(inputs, path):
     save(figure, path, layout=False)
 
 
+def plot_rejection(inputs, path):
+    figure, axes = new_figure(3.6)
+    for corner in CORNERS:
+        curves = inputs["rejection"][corner]
+        colour = CORNER_COLOURS[corner]
+        axes.loglog(curves["frequency"], curves["held_a"], color=colour, label=f"{corner}, A held at 0.9 V")
+        axes.loglog(curves["frequency"], curves["loaded_a"], "--", color=colour, label=f"{corner}, both on next stages")
+    axes.set_title(f"Output A current against a supply signal, supply rejection bench ({inputs['view']})")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output current (nA/V)")
+    axes.legend(ncol=3)
+    save(figure, path)
+
+
 PLOTS = (
     ("datasheet_drift.png", plot_drift),
     ("datasheet_codes.png", plot_codes),
@@ -293,6 +308,7 @@ PLOTS = (
     ("datasheet_trim.png", plot_trim),
     ("datasheet_lot.png", plot_lot),
     ("datasheet_startup.png", plot_startup),
+    ("datasheet_rejection.png", plot_rejection),
 )
 
 

@@ -19,7 +19,7 @@ RPC PC VSS 1e6
 RNC NC VSS 1e6
 .ends vb_cascode_bias
 
-.subckt vb_startup VDD VSS PG PC NR NG ARM
+.subckt vb_startup VDD VSS PG PC NR NG ARM OFF
 RLEAK VDD VSS 1e6
 .ends vb_startup
 
@@ -42,7 +42,8 @@ RTRIM1 TRIM1 VSS 1e6
 RTRIM0 TRIM0 VSS 1e6
 .ends vb_trim_switch
 
-.subckt vb_enable VDD VSS EN PG PC N1 NR NG IIN NC ARM
+.subckt vb_enable VDD VSS EN PG PC N1 NR NG IIN NC ARM OFF
 REN EN VSS 1e6
 RARM ARM VSS 1e6
+ROFF OFF VSS 1e6
 .ends vb_enable
