@@ -48,8 +48,8 @@ XDL DET  RST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=
 * RESET TIMER
 * RST charges TB over a few microseconds, which ends a reset. Only a copy of
 * the running core discharges it again, about 100 us after the core has
-* started, so the detector stays out of the start that a reset begins. TB sits at VSS in operation and stays there
-* through a supply interruption.
+* started, so the detector stays out of the start that a reset begins. TB sits
+* at VSS in operation and stays there through a supply interruption.
 XTC0 TB  RSTB tb1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ five in series, weak
 XTC1 tb1 RSTB tb2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTC2 tb2 RSTB tb3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58

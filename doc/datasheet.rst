@@ -8,7 +8,8 @@ monitors. The current is set by a threshold-cancelling MOS resistor, in which
 MR runs in triode and a replica MR' carries V_TH into its gate, so V_TH drops
 out of the current. A 5-bit binary trim on pins corrects the remaining spread.
 Each output is (29 + code) units of 2.381 nA, which is 100 nA at the nominal
-code 13.
+code 13. A pin EN powers the macro down, and the macro restarts by itself after
+a supply interruption. It is one hard macro of 291.2 by 180.3 um with a LEF.
 
 Block diagram
 -------------
@@ -27,9 +28,10 @@ Block diagram
                                                     vb_trim_switch ◄── TRIM4..TRIM0
    VSS ─────────────────────────────────────────────────────────────────┘
 
-Every block is drawn (doc/layout.rst). The six drawings are not yet placed in
-a top cell, so the routes between them are estimates in
-design/virga_bias.spice.
+   EN ──► vb_enable: EN buffer, collapse detector and reset timer, switches
+          on PG, PC, N1, NR, NG, IIN and NC, ARM and OFF to vb_startup
+
+Every block is drawn and placed in the top cell virga_bias (doc/layout.rst).
 
 Pins
 ----
@@ -56,7 +58,13 @@ Pins
    * - TRIM4..TRIM0
      - input
      - Static CMOS trim code, TRIM4 the most significant bit, nominal 13
+   * - EN
+     - input
+     - Static CMOS enable, high = on, low = power-down
 
+VDD (metal4) and VSS (metal3) sit at the top edge, IOUTA and IOUTB (metal4) at
+the bottom edge, and TRIM4..TRIM0 and EN (metal3) at the right edge. The macro
+uses metal1 to metal4, and its LEF covers every other metal with obstructions.
 Operating conditions
 --------------------
 
@@ -100,12 +108,20 @@ every testbench (benches/next_stage.inc). The supply ramps from 0 V in 10 us or
 in 1 ms. The production trim reads output A at code 16 at 27 C and 1.8 V and
 sets one code for both outputs (virga_trim).
 
-The macro recovers from supply interruptions. After the supply falls to 0 V
-for 0.5 to 200 us, or dips to 0.3, 0.6, 1.0 or 1.3 V for 100 us, both outputs
-are back at their values 1 ms after the supply returns (interrupt bench, rows
-interrupt_low and interrupt_high at every corner). The slowest case, a dip to
-0.3 V at ss, is back within 5 % after 474 us (records of the interrupt bench at
-ss, six leaves extracted).
+EN low holds the macro in its power-on state: PG and PC at VDD, the core
+nets, IIN and NC at VSS, the start-up latch armed and its pull-up's supply
+opened. It then draws 0.105 nA at tt, and each pin leaks at most 0.091 nA at tt
+and 0.189 nA at ff. EN rising restarts it as a supply ramp does, within 63.3 us
+at every corner and with a pin peak of at most 108.0 nA, after EN low for 2 us,
+for 1 ms or through the supply ramp (enable bench).
+
+The macro recovers from supply interruptions by itself. After the supply falls
+to 0 V for 0.5 to 200 us, or dips to 0.3, 0.6, 1.0 or 1.3 V for 100 us, vb_enable
+sees the core's cascodes starved, resets the macro to its power-on state for a
+few microseconds, and the start-up kick restarts it. Both outputs are back
+within 5 % at most 66.1 us after the supply passes 1.62 V on its way back, with
+a pin peak of at most 174.7 nA (interrupt bench, rows interrupt_recovery and
+interrupt_peak at every corner).
 
 The corners of the characteristics are:
 
@@ -148,9 +164,10 @@ mismatch samples at each corner for trim_a and trim_b.
 - Typ is the tt value, or the mean of the 30 tt samples for trim_a and trim_b.
   A row without tt has no Typ.
 - The view names the extracted leaves: every figure comes from the
-  capacitance extractions of the six drawn leaves, with the routes between
-  them estimated. model_agreement compares the Verilog-A model with that same
-  view.
+  capacitance extractions of the seven drawn leaves, with the routes between
+  them taken from the top's extraction (benches/routes.inc). model_agreement
+  compares the Verilog-A model with that same view. The rows of the drawn top
+  itself (signoff/virga_bias_top.toml) are in doc/layout.rst.
 - The table gives values, not verdicts. Whether a row is met is the verdict of
   ``signoff run`` (README.md), and every open item is listed in
   signoff/pending.
@@ -162,7 +179,7 @@ Typical performance
 
 Every plot is made by doc/datasheet_plots.py in ``make datasheet``. The trim
 transfer, compliance, start-up and trimmed drift come from the run folder
-build/datasheet/signoff with the six leaves extracted. Records too long to simulate on
+build/datasheet/signoff with the seven leaves extracted. Records too long to simulate on
 the transistors at every code come from the Verilog-A model
 (``make model-sweeps``, build/model/sweeps).
 
@@ -171,7 +188,7 @@ the transistors at every code come from the Verilog-A model
 
    Both trimmed outputs from 0 to 70 C at each corner's supply, after the
    production trim at 27 C and 1.8 V. drift bench at tt, ss and ff,
-   six leaves extracted (spec/drift/<corner>/drift.csv).
+   seven leaves extracted (spec/drift/<corner>/drift.csv).
 
 .. figure:: datasheet_codes.png
    :width: 100%
@@ -184,7 +201,7 @@ the transistors at every code come from the Verilog-A model
 
    Output A at code 13 against supply. The lines are the Verilog-A model at
    27 C (build/model/sweeps/supply_<corner>.csv). The points are the line
-   bench at each corner's own temperature, six leaves extracted
+   bench at each corner's own temperature, seven leaves extracted
    (spec/line/<corner>/run.log), so the ss and ff points sit apart from the
    model lines by the drift between 27 C and 0 C or 70 C.
 
@@ -193,14 +210,14 @@ the transistors at every code come from the Verilog-A model
 
    Both outputs against the forced pin voltage at ss (0 C, 1.62 V), code 13,
    with the band of 1 % around the 0.9 V value. compliance bench,
-   six leaves extracted (spec/compliance/ss/compliance.txt).
+   seven leaves extracted (spec/compliance/ss/compliance.txt).
 
 .. figure:: datasheet_trim.png
    :width: 100%
 
    Both outputs at every code at tt (top) and the step between adjacent codes
    as a share of 100 nA (bottom). The points are the trimdac bench,
-   six leaves extracted (spec/trimdac/tt/trimdac.txt). The lines are the
+   seven leaves extracted (spec/trimdac/tt/trimdac.txt). The lines are the
    Verilog-A model from the model bench (spec/model/tt/compare.csv).
 
 .. figure:: datasheet_lot.png
@@ -208,7 +225,7 @@ the transistors at every code come from the Verilog-A model
 
    Trimmed error of both outputs over a simulated lot of 100 parts at tt,
    27 C and 1.8 V, with the 4 % limits. ``make trim-lot`` runs the production
-   trim on each part, six leaves extracted, with the kit's mismatch and fixed
+   trim on each part, seven leaves extracted, with the kit's mismatch and fixed
    seeds 1000007001 to 1000007100 (build/trim_lot.csv).
 
 .. figure:: datasheet_startup.png
@@ -217,15 +234,25 @@ the transistors at every code come from the Verilog-A model
    Both outputs after the 10 us and the 1 ms supply ramp at ss and ff, with
    time counted from the supply passing 1.62 V. The marker is the highest pin
    current after that moment, and the dotted red line is the 200 us limit.
-   startup bench, six leaves extracted (spec/startup/<corner>/startup_fast.txt
+   startup bench, seven leaves extracted (spec/startup/<corner>/startup_fast.txt
    and startup_slow.txt).
 
-.. figure:: leaves_layout.png
+.. figure:: datasheet_rejection.png
    :width: 100%
 
-   The six drawn leaves: vb_output_mirror (281.9 by 90.4 um) on top, vb_core
-   and vb_pmirror, then vb_startup, vb_cascode_bias and vb_trim_switch
-   (``make layout-png`` from build/layout/LEAF.gds).
+   Output A's current against a signal on the supply, with pin A held at
+   0.9 V and pin B on its next stage (solid), and with both pins on their next
+   stages (dashed), where each pin follows the supply and its own 0.45 pF
+   adds to the figure. supply_rejection bench at tt, ss and ff, seven leaves
+   extracted (spec/supply_rejection/<corner>/supply_rejection.txt).
+
+.. figure:: virga_bias_layout.png
+   :width: 100%
+
+   The drawn macro, 291.2 by 180.3 um: the output mirror along the bottom,
+   vb_core and vb_pmirror above it, and vb_enable, vb_startup,
+   vb_cascode_bias and vb_trim_switch in the top row (``make layout-png``
+   from build/layout/virga_bias.gds).
 
 Logic
 -----

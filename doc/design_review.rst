@@ -226,8 +226,8 @@ Review of the signed-off macro and of the drawn macro's plan
 
 A third review ran the signed-off macro (vb_core extracted, the other leaves
 schematic) on cases that no bench held, and read the plan for drawing the
-remaining leaves. Its findings on the drawn macro are below; its finding on the
-power-down mode belongs to that mode, which is not built yet.
+remaining leaves and for the power-down mode. Its findings and what we
+changed:
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +291,115 @@ power-down mode belongs to that mode, which is not built yet.
        own bench gives its current with OFF released (at most 12.9 pA).
      - startup_off_drop and startup_kick_level at every corner (signoff run);
        startup_block_branch (signoff run of signoff/vb_startup.toml)
+   * - G6
+     - Power-down as first planned held OFF at VDD, the released state of the
+       latch. After EN low for 2 us nothing would re-arm it, and the macro
+       would stay at zero at every corner.
+     - S
+     - EN low is the armed power-on state: PG and PC at VDD, N1, NR, NG, IIN
+       and NC at VSS, the pull-up's supply opened and OFF at VSS. EN rising
+       starts the macro as a supply ramp does.
+     - enable_time and enable_peak with EN low for 2 us, for 1 ms and through
+       the supply ramp, at every corner (signoff run)
+
+Review of the drawn leaves and of the plan for the top and power-down
+---------------------------------------------------------------------
+
+A fourth review ran the macro with six drawn leaves on cases that no bench
+held, read the interrupt bench's records for recovery time, and read the plan
+for brown-out recovery, power-down and the top cell. Figures in the last
+column come from the macro with seven leaves extracted and the routes taken
+from the top's extraction, in signoff run, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 5 30 25
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - Recovery after a supply interruption was slow, because the latch
+       stayed released and the core crept back: 145 to 175 us at ss after
+       0 V for 0.5 to 200 us, 200 us after a dip to 0.6 V and 474 us after a
+       dip to 0.3 V.
+     - S
+     - vb_enable resets the macro when a cascoded copy of the mirror current
+       starves against 2/3 of a plain copy, which is what a collapsed core
+       with PC near PG looks like. The reset holds the armed power-on state
+       for a few microseconds, timed by TB, and the kick then starts the core.
+       Every case now recovers within 55.3, 66.1 and 60.0 us at tt, ss and ff.
+     - interrupt_recovery (200 us) and interrupt_recovery_aim (100 us,
+       stretch) at every corner; interrupt_recovery_mismatch (make mismatch);
+       make crossings
+   * - H2
+     - IOUTA, IOUTB and IIN ran as neighbouring tracks in the output mirror:
+       132 fF from A to B and 105 fF from IIN to A, and a 0.5 V step on one
+       pin put +708/-724 nA and 59 fC on the other.
+     - S
+     - The outputs leave each cascode by a stacked via on metal3 tracks of
+       their own between VSS shields, over a VSS metal2 plane: 0.55 fF from
+       A to B and 1.0 and 1.5 fF from IIN to the outputs (extraction of
+       vb_output_mirror). The held output now sees at most 4.19 fC.
+     - isolation (10 fC) at every corner, both orders
+   * - H3
+     - interrupt_high judged the lower of the two outputs, so one output
+       returning high beside a normal one passed.
+     - M
+     - Both outputs are judged in every case, and a known-answer test holds
+       one output at 1.12 beside a normal one, in both orders.
+     - interrupt_low, interrupt_high; tests/test_bench_interrupt.py
+   * - H4
+     - A top configuration listing only the top would give LVS no leaves,
+       its benches probed nodes that a flat extraction lacks, and a row
+       relative to another view cannot be held.
+     - M
+     - signoff/virga_bias_top.toml lists the seven leaves and the top, and
+       its benches probe pins only, with absolute rows: 93.2 to 107.9 nA on a
+       dc read, startup_fast at most 65.5 us and a pin peak of at most
+       111.1 nA (signoff run of signoff/virga_bias_top.toml).
+     - output_a_corners, output_b_corners, startup_fast and the pin peak on
+       the extracted top
+   * - H5
+     - A re-arm that left IIN charged would fire the kick into a charged
+       output line: 163 to 263 nA on the pins.
+     - S
+     - The reset pulls IIN and NC to VSS with PG and PC held at VDD. Their
+       switches are weak, because a fast fall of NC put up to 183 nA on the
+       pins through the output cascodes (doc/failures.rst). The worst pin
+       peak after a supply returns is 174.7 nA, at ff after a dip to 1.0 V,
+       where the core rides through and no reset is needed.
+     - interrupt_peak (200 nA) at every corner and in make mismatch
+   * - H6
+     - A long, narrow series pfet in the pull-up's supply would drop about
+       0.2 V at ss and halve the kick.
+     - M
+     - XE is 2/1.5 um and drops 10.5 mV at 600 nA at ss, 0 C, 1.62 V
+       (operating point on the schematic of vb_startup).
+     - startup_fast, enable_time
+   * - H7
+     - A PG-to-VDD capacitor for supply rejection would cost about 13.6 us
+       of start-up a picofarad.
+     - L
+     - Not taken. The supply rejection bench shows the held output at 2.75,
+       10.6 and 37.4 nA/V at 1 kHz, 100 kHz and 1 MHz (tt, signoff sim of the
+       bench), below the 51.4 nA/V of the schematic leaves at 1 MHz, so the
+       high-frequency figure was the output coupling that H2 removed.
+     - supply_rejection bench; datasheet curve
+   * - H8
+     - The series pfet changed the lines of vb_startup that the fault patch
+       used as context.
+     - M
+     - startup_pullup_on_pc was regenerated for the new vb_startup,
+       schematic and drawing together, and is caught (startup_fast fails at
+       1e6 us).
+     - faults of signoff run
+
+Minor findings, adopted: the floorplan is three rows (291.2 x 180.3 um), the
+coupling of PG and PC to VDD stays a capacitor to VDD in benches/routes.inc,
+one instance list (virga_bias_open) serves LVS and the loop bench, the output
+leakage with EN low was run first (0.091 nA at tt, 0.189 nA at ff), and the
+trim, drift and model commands drive EN and list vb_enable.
+

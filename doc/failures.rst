@@ -344,3 +344,128 @@ The cascode bias row holds the V_SD that PC leaves a pfet mirror device. A PC
 diode of three pfets in place of four moves that figure by only 6 to 18 mV,
 less than its spread over the corners, so the row cannot see it. LVS of
 vb_cascode_bias is what catches a chain of the wrong length.
+
+Re-arm from PC alone missed two collapsed states
+------------------------------------------------
+
+The first re-arm detector compared a pfet with its gate on PC against a weak
+nfet from PC to NR, so that PC close to VDD with NR still charged would reset
+the macro. After 0 V for 0.5 us at ss its output balanced at 0.75 to 0.97 V and
+never crossed the next gate's threshold, and after a dip to 0.6 V the core
+crept at 6 % with PC only 0.03 V above PG, where that detector cannot see it
+(198 to 209 us to recover, schematic leaves). The detector now compares a
+cascoded copy of the mirror current, through a cascode weaker than the
+mirror's own, with a fraction of a plain copy. The cascode starves in both
+states.
+
+Detector too slow on a few hundred picoamperes
+----------------------------------------------
+
+In a deep collapse the plain copy carries 0.2 to 0.6 nA, and the first
+detector node carried 70 fF of logic gates, so it moved about 1 mV a
+microsecond and the reset came after about 1 ms. The comparator inverter now
+has 0.5/0.75 um devices and the node about 7 fF.
+
+Fast fall of NC put 180 nA on the pins
+--------------------------------------
+
+A 0.42/6 um switch pulled NC from 0.52 V to 0.18 V in 0.2 us. That dragged
+the sources of about a hundred output cascodes down, and the pins sank the
+charge that restored them: 156 to 183 nA at ss after 0 V for 0.5 us. IIN and
+NC now fall through weak switches (0.42/16 um, three in series on NC) over
+microseconds, and that case peaks at 96 nA (schematic leaves).
+
+Reset logic oscillated at a cold start
+--------------------------------------
+
+A version without a latch and with the detector node floating while both
+copies were off left that node at mid-rail at a cold start at tt. The reset
+gates then toggled about every 1.5 us, and the interrupt bench ran past its
+10 minute limit. The reset now holds the detector node low while it lasts,
+and a timer (TB, charged by the reset) sets its length and keeps the detector
+out of the start that follows until the running core discharges TB.
+
+Resets from an edge missed slow returns
+---------------------------------------
+
+A reset set by the rising edge of the detector, coupled through a gate
+capacitor, kept the reset out of every DC solution. But after a dip the
+detector output rose with the supply on a 10 us ramp, the edge was too slow to
+set the latch, and recovery fell back to the creep (183 to 240 us at ss). The
+reset is set by level again, and the two AC benches take their operating point
+from a transient (next entry).
+
+DC solution of the loop bench lost with the re-arm
+--------------------------------------------------
+
+With the reset acting on the core through its switches, every homotopy of
+ngspice's operating point failed, and the transient fallback landed on a dead
+or kicked core: loop_gain read 99 at tt and ss and a wrong 1.64 at ff. Seeding
+every latch and core net did not help. The loop and supply rejection benches
+now take their operating point from 0.6 ms of transient from power-on
+(``optran``), as the macro starts. The loop break's 1e9 H and 1 F could not
+follow such a transient, so the loop bench now measures the return ratio by
+double injection (a series voltage source and a shunt current source in two
+AC runs), which needs no DC-holding element and is exact for a drain side of
+any impedance (tests/cases/loop_known_drain_load.sp). The loop gains are the
+same as before to four digits: 0.667, 0.675 and 0.658.
+
+Latch armed by XI held the detector out
+---------------------------------------
+
+The first drawn re-arm ignored the detector while OFF was low, to keep it out
+of a cold start. After a dip to 0.3 or 0.6 V, XI holds OFF at NR's retained
+0.57 V, where a gate reads it as armed. The kick was weak against the sense
+chain on NR, and recovery took 165 to 216 us at ss with every leaf drawn,
+where the schematic had 52 to 66 us. The reset now arms the latch itself
+through OFF and is kept out of a start by its timer alone, and every cold
+start begins with a reset of a few microseconds, which adds 5 to 8 us to
+startup_fast (52.4, 65.7 and 57.5 us at tt, ss and ff, drawn leaves).
+
+Detector threshold too close to the creeping state
+--------------------------------------------------
+
+With a ratio of 1/2 between the plain copy and the pull-down, the detector
+tripped only when PC came within about 0 mV of PG, and the creeping state
+after a dip to 0.6 V sits at +20 to +40 mV. The drawn macro's detector node
+balanced at 0.85 V there, and the reset never came. A ratio of 2/3 moves the
+trip point to about -35 mV, against -150 to -190 mV in operation, and every
+interruption case at tt, ss and ff recovers in 66 us or less (drawn leaves).
+
+Switch and copy sizes of the first drawn vb_enable
+--------------------------------------------------
+
+The first drawn vb_enable held PG and PC only 10.9 mV below VDD against the
+200 nA kick at ff (0.75/3 um switches), and its detector drew 23.7 nA at tt,
+because a 1.2/6 um pfet copy runs at three quarters of a 4/6 um mirror unit's
+current. The switches are now 1.5/3 um (5.9 mV) and the copies 1.2/12 um
+(12.9 nA).
+
+Interrupt record sampled just below the final supply
+----------------------------------------------------
+
+At ss the supply returns to exactly 1.62 V, and the first recovery reader
+looked for the 1.62 V crossing only up to the first sample within 1 mV of the
+final supply, which lies below 1.62 V. It raised on every case. It now looks
+to the end of the record (tests/test_bench_interrupt.py holds the case).
+
+Output shields, first two tries
+-------------------------------
+
+VSS metal2 tracks between IIN and the outputs left 10 and 44 fF, because the
+output risers passed under the IIN track. Outputs on metal3 over a VSS plane
+left 28 and 21 fF through Magic's fringe beyond the plane's edge. The outputs
+now rise from each cascode drain by a stacked via to a metal3 track of their
+own between VSS metal3 shields, over a VSS metal2 plane cut in two under
+3 um each (met2 rule for wide metal): 0.55 fF from IOUTA to IOUTB and 1.0 and
+1.5 fF from IIN to the outputs. Each output gains about 0.4 pF to VSS.
+
+Top drawing rule faults
+-----------------------
+
+The first top had metal3 pads of via stacks under the minimum area (57 faults
+in KLayout), a LEF cut short by the kit's guard-ring procedure, which sets the
+cell's box to the ring's centre line, and a metal3 spacing fault where the
+shielded mirror's VSS tracks met an output via. The pads are longer, the box
+is reset to the outline, and the outputs drop on metal3 below the lowest label
+before their via.

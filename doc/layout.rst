@@ -6,14 +6,16 @@ places cells of the kit's device generators (nfet_01v8 and pfet_01v8) and
 wires them. The scripts share the drawing primitives of layout/primitives.tcl
 (rectangles, vias, labels, a generator call in a cell of its own, the kit's
 guard ring). ``make layout`` empties build/layout and builds every leaf from
-nothing into build/layout/LEAF.mag and LEAF.gds. Nothing that the scripts write
-is committed.
+nothing into build/layout/LEAF.mag and LEAF.gds, and then the top cell
+virga_bias from layout/virga_bias.tcl, which places the seven leaves and
+writes the macro's GDS and LEF. Nothing that the scripts write is committed.
 
 Each leaf has a configuration of kind analog, signoff/LEAF.toml, that holds it
 to zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
 match, a capacitance extraction and one row of its own from a short bench on the
-extracted leaf alone. All six end in SIGNOFF PASS in ``signoff run`` (figures
-below from ``signoff run signoff/LEAF.toml``; rows at tt, ss and ff).
+extracted leaf alone. All seven end in SIGNOFF PASS in ``signoff run`` (figures
+below from ``signoff run signoff/LEAF.toml`` in make test; rows at tt, ss and
+ff).
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +35,7 @@ below from ``signoff run signoff/LEAF.toml``; rows at tt, ss and ff).
    * - vb_output_mirror
      - 281.9 x 90.4
      - 312
-     - 1658.8
+     - 2913.9
      - mirror_copy, 0.985 to 1.015
      - 1.0016, 1.0016, 1.0020
    * - vb_pmirror
@@ -43,11 +45,11 @@ below from ``signoff run signoff/LEAF.toml``; rows at tt, ss and ff).
      - copy_error, at most 2 %
      - 0.0053, 0.0031, 0.0071 %
    * - vb_startup
-     - 25.3 x 68.2
-     - 21
-     - 133.0
+     - 26.7 x 74.2
+     - 23
+     - 159.3
      - startup_block_branch, at most 2 nA
-     - 0.0092, 0.0077, 0.0129 nA
+     - 0.0110, 0.0094, 0.0159 nA
    * - vb_cascode_bias
      - 18.5 x 22.6
      - 6
@@ -60,16 +62,22 @@ below from ``signoff run signoff/LEAF.toml``; rows at tt, ss and ff).
      - 65.2
      - cg_error, at most 5 mV
      - 0.017, 0.016, 0.029 mV
+   * - vb_enable
+     - 26.5 x 106.4
+     - 44
+     - 315.6
+     - enable_block_armed, at most 10 mV; enable_block_leak, at most 20 pA;
+       enable_block_trigger_current, at most 20 nA at tt
+     - 4.64, 3.57, 5.92 mV; 1.12, 1.12, 1.74 pA; 12.9 nA at tt
 
 Dummies drawn with every terminal on one supply are dropped by LVS and are not
-in the schematics. The leaves are not yet placed in a top cell, so the
-routes between them are estimates in design/virga_bias.spice.
+in the schematics. The top cell places them and joins them (The top, below).
 
 .. image:: leaves_layout.png
 
 ``make layout-png`` renders doc/leaves_layout.png (layout/plot_layout.py on the
-six GDS files). From the top: vb_output_mirror; vb_core and vb_pmirror;
-vb_startup, vb_cascode_bias and vb_trim_switch.
+seven GDS files). From the top: vb_output_mirror; vb_core and vb_pmirror;
+vb_startup, vb_cascode_bias, vb_trim_switch and vb_enable.
 
 Core
 ----
@@ -248,18 +256,51 @@ dummy units (28 by 8 cells, 281.9 by 90.4 um).
 - A p+ strip on VSS runs under every row of units, the rows being 11 um apart,
   so every n-diffusion lies within about 6 um of a tap (LU.2 asks for 15 um).
   The strips end on the substrate ring.
-- Metal2 tracks run along every row in a fixed order (IIN over the mirror gate
-  pads, IOUTA, IOUTB, CG0 to CG3, NC, CG4) to metal3 columns at the sides: IIN,
-  NC and the CG lines on the left, the outputs on the right. The outputs lie
-  next to IIN and NC, away from the bit lines, because CG4 beside IOUTA coupled
-  a code change into the output (doc/failures.rst).
+- IIN, NC and the CG lines run on metal2 tracks along every row to metal3
+  columns on the left, with a VSS metal2 track between IIN and the CG lines.
+- The outputs do not run on metal2. Each cascode drain rises by a stacked via
+  to a metal3 track of its own over the units, IOUTA and IOUTB each between
+  VSS metal3 shields, and a VSS metal3 cover lies over IIN. A VSS metal2 plane,
+  cut in two so that no part is wider than 3 um, covers the mirror gates under
+  the outputs. The outputs reach metal3 columns on the right, with a VSS
+  column between them.
 
-Extracted wiring (``signoff extract signoff/vb_output_mirror.toml
-vb_output_mirror``, all couplings summed, the part to VSS in brackets): IIN
-632.8 fF (392.6), NC 403.7 fF (113.5), CG4 269.5 fF (90.0), CG3 213.1 fF (26.5),
-CG2 163.0 fF (22.4), CG1 56.7 fF (11.3), CG0 24.4 fF (4.2), IOUTA 311.0 fF
-(45.3) and IOUTB 273.4 fF (59.2). The estimates that stood for these lines in
-design/virga_bias.spice (100 fF on IIN and NC, 40 fF on each CG line) are gone.
+The shields took the coupling that the first drawing had (``signoff extract
+signoff/vb_output_mirror.toml vb_output_mirror``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - First drawing (fF)
+     - Shielded (fF)
+   * - IOUTA to IOUTB
+     - 132.4
+     - 0.55
+   * - IIN to IOUTA
+     - 105.2
+     - 1.01
+   * - IIN to IOUTB
+     - 10.1
+     - 1.48
+   * - NC to IOUTA, IOUTB
+     - 12.1, 21.0
+     - 3.97, 3.95
+   * - largest CG line to an output
+     - 13.3
+     - 2.2
+   * - IIN to VSS
+     - 393
+     - 911
+   * - IOUTA, IOUTB to VSS
+     - 45, 59
+     - 455, 458
+
+Each output carries about 0.4 pF more to VSS, most of it from the plane. That
+costs 3.4 us of startup_fast at ss and doubles what a supply signal puts on a
+pin whose next stage moves with the supply (datasheet). The outputs stay away
+from the bit lines, because CG4 beside IOUTA once coupled a code change into an
+output (doc/failures.rst).
 
 The row mirror_copy (benches/output_mirror.sp) feeds 85.7 nA into IIN from an
 ideal source, biases NC from an nfet diode at 21.4 nA as in the macro, sets
@@ -290,18 +331,20 @@ against the diode branch.
 Start-up block
 --------------
 
-layout/vb_startup.tcl stands the 21 devices in one column with their contacts
+layout/vb_startup.tcl stands the 23 devices in one column with their contacts
 at the sides, and the nets run on metal2 tracks beside the column. The nfets sit
 in a substrate ring on VSS. From the bottom they are the four sense units, the
 eight kick diodes with XKC, XD and XKG side by side in the middle of them, then
 XI and the clamp nfet XCN. The kick is the ratio of those units, so they share
 one orientation and one neighbourhood. The four pfets (XU, XCP, XM and XMC) sit
-in their own n-well ring on VDD above. OFF and S are labelled on their tracks,
-so the macro's startup bench reads them in the extracted block, and NG is a
+in their own n-well ring on VDD above, with the series switch XE in the
+pull-up's supply (VU, joined across the column by a metal3 bridge), and the
+OFF pull-down XOD sits at the top of the nfets. ARM and OFF are ports, S is
+labelled on its track, so the macro's startup bench reads it in the extracted
+block, and NG is a
 labelled piece of metal2 with no device, because the block has none on NG.
 
-Extracted wiring, each port to all other nets: PG 9.3 fF, PC 10.9 fF, NR
-18.3 fF, NG 0.25 fF, with OFF at 16.2 fF and S at 35.9 fF. The row
+The row
 startup_block_branch (benches/startup_block.sp) starts OFF at VDD, holds PG, PC
 and NR at their running levels and reads the current from VDD.
 
@@ -323,38 +366,154 @@ to TRIM0 5.4 to 5.5 fF. Its row cg_error (benches/trim_switch.sp) sets codes 0,
 13 and 31, each from its own NC diode, and reads the worst CG level against NC
 for a set bit and VSS for a clear bit.
 
-Extracted leaves in the macro
------------------------------
+Enable and re-arm
+-----------------
 
-signoff/virga_bias.toml gives every leaf its layout key (build/layout/LEAF.gds,
-parasitics "c"), so every bench, the trim, drift and model commands and every
-corner simulate the six extracted leaves. What stays estimated are the routes
-between the leaves, which design/virga_bias.spice carries as loads of 5 to
-20 fF until the top is drawn.
+layout/vb_enable.tcl stands the 44 devices in one column, nfets in a substrate
+ring below and pfets in an n-well ring above, from a table of device rows.
+The analog nets (PG, PC, N1, NR, NG, IIN, NC and the copies' nodes) run on
+metal2 tracks on the left side, which faces the macro's bus, and the logic on
+the right. The comparator inverter on DET sits at the boundary of the two
+rings, so DET (about 7 fF) and FIRE stay short, and the 10/16 um timing
+capacitor XCT at the bottom. The script refuses any two nets that would share
+a track or a metal1 height before Magic draws them.
 
-The extraction moves the macro little. The table gives the dc, startup, iq and
-loop benches from ``signoff sim signoff/virga_bias.toml dc startup iq loop
---corner tt,ss,ff``, on the six extracted leaves and again with
-``--schematic``.
+Its bench (benches/enable_block.sp) holds one copy armed (EN low, PG and PC
+each sinking the start-up kick of the corner, 135, 80 and 200 nA, and the other
+nets 1 nA) and one copy running (every switched net at its running level at tt,
+OFF rising at 20 us as the latch releases). It reads the worst distance of a
+switched net from its rail when armed, the worst switch leakage when running,
+and the running copy's own supply current, which is the detector's.
+
+The top
+-------
+
+layout/virga_bias.tcl places the seven leaves in three rows and joins them by
+straight routes between coordinates, with the primitives of the leaves and a
+via stack from metal1 to metal4. Every leaf's size is read from its cell and
+every port from its labels when the script runs.
+
+- The output mirror lies along the bottom edge, flipped left to right so that
+  its gate columns face the trim switch. vb_core and vb_pmirror sit above it
+  with their tops level. The top row holds vb_enable, vb_startup (both turned
+  by a quarter), vb_cascode_bias and vb_trim_switch.
+- VSS (outer) and VDD form a ring, on metal3 along the bottom and top and on
+  metal4 along the sides, with straps into every leaf. A p+ tap ring on VSS
+  lies under the VSS ring, and a p+ strip runs under vb_pmirror, which has no
+  tap of its own. Magic's full rules, LU.2 among them, find nothing more.
+- The nets that set the current (PG, PC, N1, NR, NG, IIN, NC) run as a metal3
+  bus between the middle and the top row. TRIM4 to TRIM0, EN, ARM and OFF run
+  in a channel of their own above the top row, and CG4 to CG0 go down to the
+  mirror's columns to the right of vb_pmirror, so no digital wire crosses
+  vb_core or the mirror's units.
+- IOUTA and IOUTB leave the mirror at the bottom edge on metal4 with a VSS
+  shield between them. In the top's extraction IOUTA couples to IOUTB by
+  0.76 fF and IIN to the outputs by 1.01 and 1.48 fF.
+
+The macro is 291.2 by 180.3 um (52,504 um^2, virga_bias.area_um2). The top
+cell itself uses p+ taps, li, metal1 to metal4 and via1 to via3, and no
+metal5. Its pins, as the LEF gives them:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt, ss, ff
-     - Six leaves extracted
-     - Schematic
-   * - dc output (nA)
-     - 99.40, 93.23, 107.94
-     - 99.40, 93.23, 108.16
-   * - startup_fast (us)
-     - 45.6, 56.3, 51.9
-     - 45.3, 54.2, 52.6
-   * - pin peak, 10 us ramp (nA)
-     - 102.5, 96.7, 107.9
-     - 101.5, 96.0, 108.2
-   * - quiescent supply current (nA)
-     - 339.9, 318.5, 369.4
-     - 339.9, 318.5, 370.3
-   * - loop gain
-     - 0.667, 0.675, 0.658
-     - 0.667, 0.675, 0.658
+   * - Pin
+     - Layer
+     - Side
+     - Place (um)
+   * - VDD
+     - metal4
+     - top
+     - x 144.61 to 146.61
+   * - VSS
+     - metal3
+     - top
+     - x 150.14 to 159.86, the VSS ring
+   * - IOUTA
+     - metal4
+     - bottom
+     - x 7.70 to 8.04
+   * - IOUTB
+     - metal4
+     - bottom
+     - x 5.70 to 6.04
+   * - EN
+     - metal3
+     - right
+     - y 168.49 to 168.89
+   * - TRIM4 to TRIM0
+     - metal3
+     - right
+     - y 169.49 to 173.89, one a micrometre
+
+signoff/virga_bias_top.toml (kind analog) lists the seven leaves and the top
+as cells with their layouts. ``signoff run signoff/virga_bias_top.toml`` in
+make test finds zero DRC errors in both decks, matches all eight cells in LVS
+(the top with 10 ports), extracts capacitance (4.36 pF of wiring in the top
+itself) and holds the LEF that ``lef write -hide`` gives to its check: class
+BLOCK, each pin on its own metal and every other metal under obstructions.
+Its rows come from benches that probe only the pins of the whole extracted
+top (benches/dc_top.sp, benches/startup_top.sp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt, ss, ff
+   * - output_a_corners, output_b_corners (dc read 2 ms after a 10 us ramp)
+     - 74.1 to 133.3 nA
+     - 99.39, 93.22, 107.92 nA
+   * - startup_fast (10 us ramp)
+     - at most 200 us
+     - 52.2, 65.5, 57.3 us
+   * - pin peak after the 10 us ramp passes 1.62 V
+     - at most 200 nA
+     - 103.0, 96.7, 111.1 nA
+
+.. image:: virga_bias_layout.png
+
+Routes in the macro's benches
+-----------------------------
+
+The benches of signoff/virga_bias.toml simulate each leaf's own extraction,
+and benches/routes.inc wraps the instance list (virga_bias_open, the same list
+that LVS reads) with a capacitor on every net between leaves. Each value is
+the net's capacitance in the top's extraction less what the leaves' own
+extractions hold on it, as benches/route_caps.py gives it (``signoff extract
+signoff/virga_bias_top.toml`` on the top and its leaves). The route's coupling
+of PG and PC to VDD stays a capacitor to VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route (fF)
+     - Estimate before the top
+   * - PG, and PG to VDD
+     - 30.8, 3.9
+     - 20, none
+   * - PC, and PC to VDD
+     - 31.6, 0.9
+     - 20, none
+   * - N1, NR, NG
+     - 22.2, 24.4, 24.1
+     - 10 each
+   * - IIN, NC
+     - 31.6, 40.9
+     - 10, 20
+   * - CG4 to CG0
+     - 11.0 to 12.0
+     - 5 each
+   * - ARM, OFF
+     - 9.9, 16.4
+     - none
+   * - IOUTA, IOUTB
+     - 3.1, 3.3
+     - 10 each
+
+D2 and PG are one net in the top, and the loop bench opens the loop at the
+core's D2 port, so the whole route is on PG. The leaves with these routes and
+the whole extracted top agree to 0.001 nA on the dc read and within 0.3 us on
+startup_fast at every corner (the macro's signoff run against
+the top's signoff run).

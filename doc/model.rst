@@ -16,18 +16,20 @@ Each output sinks
 
 .. code-block:: text
 
-   I = iu * (29 + b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4)
+   I = on * iu * (29 + b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4)
           * (1 + av * (V_DD - vfit))
           * (1 + at * dT + bt * dT^2)
           * f(V_OUT)
 
    b_k  = 1 / (1 + exp((V_DD / 2 - V(TRIMk)) / vtrim))
+   on   = 1 / (1 + exp((V_DD / 2 - V(EN)) / vtrim))
    f(V) = tanh(V / vknee) / tanh(vref / vknee) * (1 + gout * (V - vref))
 
 with V_DD = V(VDD, VSS), dT = T - tfit, and V_OUT the pin voltage against VSS.
 f is 1 at vref. The binary weights are fixed at 1, 2, 4, 8 and 16 units and
 are never fitted, so a bit that is built wrong in the transistors shows as a
-model error. The model draws no supply current.
+model error. EN turns both sinks off below V_DD / 2, with the same threshold as
+a bit. The model draws no supply current, with EN high or low.
 
 ==============  =========  ==============================================
 Port            Direction  Model
@@ -35,15 +37,17 @@ Port            Direction  Model
 VDD, VSS        supply     read as V_DD, no current
 IOUTA, IOUTB    output     the sink current above, on its own pin voltage
 TRIM4 .. TRIM0  input      threshold at V_DD / 2, 1 fS to VSS
+EN              input      threshold at V_DD / 2, 1 fS to VSS
 ==============  =========  ==============================================
 
-OpenVAF has no buses, so the trim inputs are five scalar ports. An instance is
+OpenVAF has no buses, so the trim inputs are five scalar ports, followed by
+EN, in the order of the macro's pins. An instance is
 an N element on the card that the model bench writes:
 
 .. code-block:: text
 
    .include virga_bias_model.spice
-   N1 VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 virga_bias_fit
+   N1 VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN virga_bias_fit
 
 Note that OpenVAF compiled an earlier threshold, 2 * (0.5 + 0.5 * tanh(x)), as
 tanh(x), which put every code one unit low. The threshold is therefore written
@@ -134,7 +138,7 @@ tests/faults/bit3_six_units.patch builds bit 3 of both outputs with 6 units
 instead of 8, in design/gen_output_mirror.py and in the drawing
 layout/vb_output_mirror.tcl (two bit-3 cells a side drawn as dummies), and the
 fault bit3_six_units in signoff/virga_bias.toml regenerates the netlist,
-redraws the leaves and must fail model_agreement. In signoff run with the six
+redraws the leaves and must fail model_agreement. In signoff run with the seven
 leaves extracted it fails the row with 5.721 % at tt. The fit uses code 0 only, so it does not see the fault. We
 applied the patch to a copy of the project, regenerated the netlist and ran
 ``signoff sim signoff/virga_bias.toml model --corner tt`` in the copy, before
