@@ -3,7 +3,8 @@
 * benches that simulate the leaves' own extractions. Each value is the net's
 * capacitance in the extraction of the drawn top less what the leaves' own
 * extractions hold on it, as benches/route_caps.py prints it after signoff
-* extract signoff/virga_bias_top.toml on the layout of commit c3bb67b. PG and
+* extract signoff/virga_bias_top.toml on the layout of commit c3bb67b, and it
+* printed the same values on the layout with seven kick diodes. PG and
 * PC keep their route coupling to VDD on a capacitor to VDD, where it helps
 * supply rejection. D2 and PG are one net in the top, and the loop bench opens
 * the loop at the core's D2 port, so the whole route is on PG.

@@ -16,9 +16,10 @@ XCP c1 c1 VU VDD sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCN c1 c1 OFF VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, nfet diode
 
 * KICK NODE
-* Eight diodes share the pull-up current and each kick device copies one of
-* them, so the kick on PG and PC stays near 70 nA at every corner. A kick of
-* microamperes ran every pfet copy fully on and put 9 uA on the pins.
+* Seven diodes share the pull-up current and each kick device copies one of
+* them, so the kick on PG and PC stays near 80 nA at every corner. A kick of
+* microamperes ran every pfet copy fully on and put 9 uA on the pins. With
+* eight the macro took 101 us to recover at ff and 1.62 V.
 XN0 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the kick mirror
 XN1 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,7 +27,6 @@ XN3 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN4 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN5 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN6 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN7 S S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * KICK
 * PC must come down with PG, otherwise the cascodes stay off and block the kick.

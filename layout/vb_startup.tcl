@@ -117,6 +117,8 @@ proc row {cell y left right gate} {
 # The kick diodes, the two kick devices and XD side by side, XD in the centre,
 # since the kick is their ratio. The sense chain below, the hold device XI and
 # the clamp diode above, both in the clamp's cell, then the OFF pull-down XOD.
+# The slot of the eighth diode, taken out for a stronger kick, stays empty, so
+# the block keeps its outline and the top its routes.
 set nfet_rows {
     vb_startup_unit    ring  s3    right:NR
     vb_startup_unit    s2    s3    right:NR
@@ -132,13 +134,17 @@ set nfet_rows {
     vb_startup_unit    S     ring  diode:left
     vb_startup_unit    S     ring  diode:left
     vb_startup_unit    S     ring  diode:left
-    vb_startup_unit    S     ring  diode:left
+    empty              -     -     -
     vb_startup_clamp_n OFF   NR    left:PC
     vb_startup_clamp_n OFF   c1    diode:right
     vb_startup_arm     OFF   ring  right:ARM
 }
 set y 0.0
 foreach {cell left right gate} $nfet_rows {
+    if {$cell eq "empty"} {
+        set y [expr {$y + $pitch}]
+        continue
+    }
     set wire_y [row $cell $y $left $right $gate]
     if {$left eq "ring"} {set vss_y $wire_y}
     set top $y
