@@ -39,7 +39,9 @@ XLB LB VDD VSS next_stage
 .control
 set num_threads=1
 save i(vma) i(vmb) v(xdut.xopen.xcore.nx) v(xdut.nr) v(xdut.ng)
-tran 1u 2.06m
+* uic: every supply starts at 0 V, so the operating point is all zeros, and
+* finding it by gmin stepping cost about 14 s a run.
+tran 1u 2.06m uic
 
 * READ 2 MS AFTER THE RAMP
 meas tran ia_mean avg i(vma) from=1.96m to=2.06m

@@ -70,7 +70,9 @@ foreach name $names
   alterparam rise = $&rise_now
   reset
   save v(ens) v(vdds) i(vsup) i(vma) i(vmb)
-  tran 1u $&stop
+  * uic: every supply starts at 0 V, so the operating point is all zeros, and
+  * finding it by gmin stepping cost about 14 s a run.
+  tran 1u $&stop uic
   set record = "enable_$name"
   wrdata {$record}.txt v(ens) v(vdds) i(vsup) i(vma) i(vmb)
   setplot const

@@ -59,7 +59,9 @@ foreach name $names
   alterparam hold = $&hold_now
   reset
   save v(vdds) i(vma) i(vmb)
-  tran 1u $&stop
+  * uic: every supply starts at 0 V, so the operating point is all zeros, and
+  * finding it by gmin stepping cost about 14 s a run.
+  tran 1u $&stop uic
   set record = "interrupt_$name"
   wrdata {$record}.txt v(vdds) i(vma) i(vmb)
   setplot const

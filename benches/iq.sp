@@ -43,7 +43,9 @@ XLB LB VDDL VSS next_stage
 .control
 set num_threads=1
 save i(vsup) i(vma) i(vmb)
-tran 1u 1.11m
+* uic: every supply starts at 0 V, so the operating point is all zeros, and
+* finding it by gmin stepping cost about 14 s a run.
+tran 1u 1.11m uic
 
 * READ 1 MS AFTER THE RAMP
 meas tran idd_mean avg i(vsup) from=1.01m to=1.11m

@@ -40,7 +40,9 @@ XLB LB VDD VSS next_stage
 .control
 set num_threads=1
 save i(vma) i(vmb)
-tran 1u 1.65m
+* uic: every supply starts at 0 V, so the operating point is all zeros, and
+* finding it by gmin stepping cost about 14 s a run.
+tran 1u 1.65m uic
 
 * READ THE LAST 100 US OF EACH LEVEL
 meas tran ia_nominal avg i(vma) from=650u to=750u

@@ -53,7 +53,9 @@ set numdgt=15
 
 * FAST RAMP
 save v(vdds) v(vdd) i(vma) i(vmb) v(xdut.off) v(xdut.xopen.xsu.s)
-tran 1u 1.06m
+* uic: every supply starts at 0 V, so the operating point is all zeros, and
+* finding it by gmin stepping cost about 14 s a run.
+tran 1u 1.06m uic
 let off_drop = v(vdd) - v(xdut.off)
 let kick = v(xdut.xopen.xsu.s)
 wrdata startup_fast.txt v(vdds) i(vma) i(vmb) off_drop kick
@@ -62,7 +64,7 @@ wrdata startup_fast.txt v(vdds) i(vma) i(vmb) off_drop kick
 alterparam ramp=1m
 reset
 save v(vdds) v(vdd) i(vma) i(vmb) v(xdut.off) v(xdut.xopen.xsu.s)
-tran 1u 2.05m
+tran 1u 2.05m uic
 let off_drop = v(vdd) - v(xdut.off)
 let kick = v(xdut.xopen.xsu.s)
 wrdata startup_slow.txt v(vdds) i(vma) i(vmb) off_drop kick

@@ -47,7 +47,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(t0) v(t1) v(t2) v(t3) v(t4) i(vma) i(vmb)
-tran 1u 4.24m
+* uic: every supply starts at 0 V, so the operating point is all zeros, and
+* finding it by gmin stepping cost about 14 s a run.
+tran 1u 4.24m uic
 wrdata trimdac.txt v(t0) v(t1) v(t2) v(t3) v(t4) i(vma) i(vmb)
 .endc
 .end

@@ -137,6 +137,11 @@ def number(value):
     return f"{value:.12g}"
 
 
+# Every run starts with the supply at 0 V and uses uic: the nodes start at 0 V
+# with the sources at their first values, and no gmin stepping (about 14 s a
+# run) looks for an operating point.
+
+
 def pwl_alter(source, points):
     return f"alter @{source}[pwl] = [ " + " ".join(f"{number(time)} {number(level)}" for time, level in points) + " ]"
 
@@ -216,7 +221,7 @@ def fit_runs(header, netlist, workdir):
             pwl_alter("Vsupply", supply),
             pwl_alter("Vforce", force),
             save,
-            f"tran {number(MAX_STEP)} {number(stop)} 0 {number(MAX_STEP)}",
+            f"tran {number(MAX_STEP)} {number(stop)} 0 {number(MAX_STEP)} uic",
         )
         runs[REFERENCE_TEMPERATURE] = read_levels(session, readings)
 
@@ -231,7 +236,7 @@ def fit_runs(header, netlist, workdir):
                 pwl_alter("Vsupply", [(0.0, 0.0), (RAMP_TIME, REFERENCE_SUPPLY)]),
                 pwl_alter("Vforce", [(0.0, REFERENCE_VOLTAGE), (SETTLE_TIME, REFERENCE_VOLTAGE)]),
                 save,
-                f"tran {number(MAX_STEP)} {number(SETTLE_TIME)} 0 {number(MAX_STEP)}",
+                f"tran {number(MAX_STEP)} {number(SETTLE_TIME)} 0 {number(MAX_STEP)} uic",
             )
             runs[temperature] = read_levels(session, single)
     finally:
@@ -351,7 +356,7 @@ def compare_run(header, netlist, workdir, card, model_name):
             "delete all",
             f"option temp={number(REFERENCE_TEMPERATURE)}",
             "save " + " ".join(trims + meters),
-            f"tran {number(MAX_STEP)} {number(stop)} 0 {number(MAX_STEP)}",
+            f"tran {number(MAX_STEP)} {number(stop)} 0 {number(MAX_STEP)} uic",
         )
         data = session.vectors(*trims, *meters)
     finally:

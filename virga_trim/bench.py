@@ -208,7 +208,9 @@ class BenchCircuit:
         self.session.command(*commands)
         self.stop_numbers = self._stop_numbers()
 
-        self.session.command(f"tran {number(MAX_STEP)} {number(RUN_LIMIT)} 0 {number(MAX_STEP)}")
+        # uic: the supply and trim pins start at 0 V, so the operating point is
+        # all zeros, and finding it by gmin stepping cost about 14 s a power-up.
+        self.session.command(f"tran {number(MAX_STEP)} {number(RUN_LIMIT)} 0 {number(MAX_STEP)} uic")
         self.plot = self.session.variable("curplot")
         self.position = -1
         self._catch_up()
