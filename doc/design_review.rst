@@ -195,9 +195,10 @@ changed:
        at 3.6, 0.9 and 9.3 uA at tt, ss and ff on the 10 us ramp and stayed
        over 190 nA for about 30 us (startup bench at tt, ss and ff, schematic).
      - M
-     - The kick node is eight diode units and each kick device is one more
+     - The kick node was eight diode units and each kick device one more
        unit, fed by a pull-up whose gate is clamped two diode drops under VDD,
-       so the kick is 65 to 77 nA at every corner (scratch runs, schematic). The pin peak is at most
+       so the kick was 65 to 77 nA at every corner (scratch runs, schematic);
+       it is now seven units, for the start at ff and 1.62 V (doc/failures.rst). The pin peak is at most
        1.58 times the settled value at tt, ss and ff, and startup_fast dropped
        to 31 to 57 us (signoff sim, vb_core extracted). At the crossing ss at 1.98 V the peak is 2.10 times the
        settled value, which we accept to keep start-up short at ff and 1.62 V
@@ -330,7 +331,8 @@ from the top's extraction, in signoff run, unless another run is named.
        starves against 2/3 of a plain copy, which is what a collapsed core
        with PC near PG looks like. The reset holds the armed power-on state
        for a few microseconds, timed by TB, and the kick then starts the core.
-       Every case now recovers within 55.3, 66.1 and 60.0 us at tt, ss and ff.
+       Every case now recovers within 46.8, 76.7 and 50.4 us at tt, ss and ff
+       (signoff run, seven kick diode units).
      - interrupt_recovery (200 us) and interrupt_recovery_aim (100 us,
        stretch) at every corner; interrupt_recovery_mismatch (make mismatch);
        make crossings
@@ -342,7 +344,7 @@ from the top's extraction, in signoff run, unless another run is named.
      - The outputs leave each cascode by a stacked via on metal3 tracks of
        their own between VSS shields, over a VSS metal2 plane: 0.55 fF from
        A to B and 1.0 and 1.5 fF from IIN to the outputs (extraction of
-       vb_output_mirror). The held output now sees at most 4.19 fC.
+       vb_output_mirror). The held output now sees at most 4.21 fC.
      - isolation (10 fC) at every corner, both orders
    * - H3
      - interrupt_high judged the lower of the two outputs, so one output

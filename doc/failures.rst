@@ -469,3 +469,41 @@ cell's box to the ring's centre line, and a metal3 spacing fault where the
 shielded mirror's VSS tracks met an output via. The pads are longer, the box
 is reset to the outline, and the outputs drop on metal3 below the lowest label
 before their via.
+
+Slow start at ff and 1.62 V
+---------------------------
+
+At the crossing of ff with 1.62 V and 70 C the macro took 99.5 us to start on
+the 10 us ramp, 101.0 us to recover from an interruption and 100.3 us after
+EN rose (make crossings, extracted leaves). The kick of eight diode units
+carried NR only to 40 mV below its final value before the latch let go, and
+the core crept the rest of the way in a tail of about 54 us. The attempts
+at ff and 1.62 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Start (us)
+     - Run
+   * - eight units (as drawn)
+     - 96.6
+     - startup bench, schematic, settled from 10 us
+   * - five sense units in series, eight kick units
+     - 92.3
+     - the same
+   * - timer capacitor XCT at w=5
+     - 94.9
+     - the same
+   * - six kick units
+     - 68.2, then 68.9 drawn
+     - the same; make crossings, extracted leaves
+   * - seven kick units
+     - 85.4 drawn
+     - make crossings, extracted leaves
+
+Six units overshot past the 5 % band at tt after an interruption (67.4 us
+against 55.3 us). The kick node is now seven units, near 80 nA, and every
+crossing starts, recovers and wakes within 88.2 us. The typical start is
+slower for it, 71.3 us against 52.4 us at tt, since the outputs pass the band
+and come back.

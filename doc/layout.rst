@@ -46,8 +46,8 @@ ff).
      - 0.0053, 0.0031, 0.0071 %
    * - vb_startup
      - 26.7 x 74.2
-     - 23
-     - 159.3
+     - 22
+     - 157.2
      - startup_block_branch, at most 2 nA
      - 0.0110, 0.0094, 0.0159 nA
    * - vb_cascode_bias
@@ -331,10 +331,11 @@ against the diode branch.
 Start-up block
 --------------
 
-layout/vb_startup.tcl stands the 23 devices in one column with their contacts
+layout/vb_startup.tcl stands the 22 devices in one column with their contacts
 at the sides, and the nets run on metal2 tracks beside the column. The nfets sit
 in a substrate ring on VSS. From the bottom they are the four sense units, the
-eight kick diodes with XKC, XD and XKG side by side in the middle of them, then
+seven kick diodes with XKC, XD and XKG side by side in the middle of them
+(the slot of an eighth, taken out for a stronger kick, stays empty), then
 XI and the clamp nfet XCN. The kick is the ratio of those units, so they share
 one orientation and one neighbourhood. The four pfets (XU, XCP, XM and XMC) sit
 in their own n-well ring on VDD above, with the series switch XE in the

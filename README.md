@@ -51,8 +51,8 @@ that the row names.
 |---|---|---|---|---|
 | output_a_typical, output_b_typical | 95 to 105 nA | 99.39 nA | tt | signoff run, dc bench |
 | output_a_corners, output_b_corners | 74.1 to 133.3 nA | 93.22 nA | ss | signoff run, dc bench |
-| trim_a | within ±4 % | -1.94 % | ff, sample 15 | signoff run, trim bench, 90 samples |
-| trim_b | within ±4 % | -1.81 % | ff, sample 15 | signoff run, trim bench, 90 samples |
+| trim_a | within ±4 % | -1.92 % | ss, sample 23 | signoff run, trim bench, 90 samples |
+| trim_b | within ±4 % | -2.41 % | ff, sample 10 | signoff run, trim bench, 90 samples |
 | trim_reach_down | at least 25 % | 31.35 % | tt | signoff run, trimdac bench |
 | trim_reach_up | at least 35 % | 41.96 % | tt | signoff run, trimdac bench |
 | trim_step | at most 2.5 % | 2.393 % | tt | signoff run, trimdac bench |
@@ -62,7 +62,7 @@ that the row names.
 | line | at most 2 %/V | 0.852 %/V | ss | signoff run, line bench |
 | compliance | at most 1 % | 0.199 % | ss | signoff run, compliance bench |
 | quiescent | at most 1000 nA | 353.7 nA | tt | signoff run, iq bench |
-| startup_fast | at most 200 us | 65.7 us | ss | signoff run, startup bench |
+| startup_fast | at most 200 us | 83.1 us | ss | signoff run, startup bench |
 | startup_slow | at most 200 us | 0 us | all | signoff run, startup bench |
 | startup_settled_low | at least 74.1 nA | 93.22 nA | ss | signoff run, startup bench |
 | startup_settled_high | at most 133.3 nA | 107.92 nA | ff | signoff run, startup bench |
@@ -75,17 +75,17 @@ The project adds rows of its own, also met in the same runs:
 |---|---|---|---|---|
 | startup_off_drop | at most 50 mV | 0.037 mV | ff | signoff run, startup bench (VDD - V(OFF) 1 ms after either ramp) |
 | startup_kick_level | at most 50 mV | 0.0023 mV | ff | signoff run, startup bench (V(S) 1 ms after either ramp) |
-| startup_peak_fast | at most 200 nA | 111.0 nA | ff | signoff run, startup bench (pin peak after the 10 us ramp passes 1.62 V) |
+| startup_peak_fast | at most 200 nA | 111.7 nA | ff | signoff run, startup bench (pin peak after the 10 us ramp passes 1.62 V) |
 | startup_peak_slow | at most 200 nA | 109.8 nA | ff | signoff run, startup bench (the same on the 1 ms ramp) |
 | interrupt_low, interrupt_high | 0.95 to 1.05 | 1.000 | all | signoff run, interrupt bench (either output 1 ms after the supply returns, over its value before; 0 V for 0.5 to 200 us, dips to 0.3 to 1.3 V for 100 us) |
-| interrupt_recovery | at most 200 us | 66.1 us | ss | signoff run, interrupt bench (from the supply passing 1.62 V on its way back until both outputs stay within 5 %) |
-| interrupt_recovery_aim (stretch) | at most 100 us | 66.1 us | ss | the same |
+| interrupt_recovery | at most 200 us | 76.7 us | ss | signoff run, interrupt bench (from the supply passing 1.62 V on its way back until both outputs stay within 5 %) |
+| interrupt_recovery_aim (stretch) | at most 100 us | 76.7 us | ss | the same |
 | interrupt_peak | at most 200 nA | 174.7 nA | ff, dip to 1.0 V | signoff run, interrupt bench (pin peak after the supply passes 1.62 V) |
 | enable_supply | at most 2 nA at tt | 0.105 nA | tt | signoff run, enable bench (VDD pin 1 ms after EN falls; 0.093 and 0.133 nA at ss and ff) |
 | enable_leak_typical, enable_leak_fast | 0.1 nA at tt, 1 nA at ff | 0.091, 0.189 nA | tt, ff | signoff run, enable bench (the larger pin current with EN low) |
-| enable_time | at most 100 us | 63.3 us | ss, EN low 1 ms | signoff run, enable bench (EN low for 2 us, 1 ms and through the supply ramp) |
-| enable_peak | at most 200 nA | 108.0 nA | ff | signoff run, enable bench (pin peak after EN rises) |
-| isolation | at most 10 fC | 4.19 fC | ss | signoff run, isolation bench (charge on the held output within 100 us of a 0.5 V, 100 ns step on the other pin, both orders) |
+| enable_time | at most 100 us | 80.1 us | ss, EN low through the supply ramp | signoff run, enable bench (EN low for 2 us, 1 ms and through the supply ramp) |
+| enable_peak | at most 200 nA | 109.5 nA | ff | signoff run, enable bench (pin peak after EN rises) |
+| isolation | at most 10 fC | 4.21 fC | ss | signoff run, isolation bench (charge on the held output within 100 us of a 0.5 V, 100 ns step on the other pin, both orders) |
 | core_balance | 0.95 to 1.05 | 1.025 | ff | `signoff run signoff/vb_core.toml`, core bench |
 | mirror_copy | 0.985 to 1.015 | 1.0020 | ff | `signoff run signoff/vb_output_mirror.toml`, output_mirror bench |
 | copy_error | at most 2 % | 0.0071 % | ff | `signoff run signoff/vb_pmirror.toml`, pmirror bench |
@@ -96,8 +96,8 @@ The project adds rows of its own, also met in the same runs:
 | enable_block_leak | at most 20 pA | 1.74 pA | ff | the same |
 | enable_block_trigger_current | at most 20 nA at tt | 12.9 nA | tt | the same (the re-arm detector's own current) |
 | output_a_corners, output_b_corners (top) | 74.1 to 133.3 nA | 93.22 nA | ss | `signoff run signoff/virga_bias_top.toml`, extracted top, pins only |
-| startup_fast (top) | at most 200 us | 65.5 us | ss | the same |
-| startup_peak_fast (top) | at most 200 nA | 111.1 nA | ff | the same |
+| startup_fast (top) | at most 200 us | 83.0 us | ss | the same |
+| startup_peak_fast (top) | at most 200 nA | 111.2 nA | ff | the same |
 
 The leaf rows come from each leaf alone, extracted, fed by ideal sources.
 Both planted circuit faults change a schematic and its drawing together and
@@ -187,7 +187,7 @@ it. The LEF (class BLOCK) covers every other metal with obstructions.
 
 ## Notes for integration
 
-- During power-up the kick drives the pins up to 111.0 nA after the 10 us ramp
+- During power-up the kick drives the pins up to 111.7 nA after the 10 us ramp
   passes 1.62 V and 109.8 nA on the 1 ms ramp (both at ff), held under 200 nA
   by startup_peak_fast and startup_peak_slow (signoff run). Every cold start
   begins with a reset of a few microseconds by vb_enable. Once started, the
@@ -197,7 +197,7 @@ it. The LEF (class BLOCK) covers every other metal with obstructions.
 - After the supply drops to 0 V for 0.5 to 200 us, or dips to 0.3 to 1.3 V for
   100 us, vb_enable detects the collapsed core, holds the macro in its
   power-on state for a few microseconds and lets the start-up kick restart it.
-  Both outputs are back within 5 % 55.3, 66.1 and 60.0 us (tt, ss, ff) after
+  Both outputs are back within 5 % 46.8, 76.7 and 50.4 us (tt, ss, ff) after
   the supply passes 1.62 V on its way back, with a pin peak of at most
   174.7 nA (ff, a dip to 1.0 V that the core rides through), interrupt bench
   in signoff run. The detector draws 12.9 nA at tt (vb_enable alone).
@@ -205,11 +205,11 @@ it. The LEF (class BLOCK) covers every other metal with obstructions.
   opens the start-up pull-up's supply. The macro then draws 0.105 nA at tt
   (0.093 and 0.133 nA at ss and ff) and each pin leaks at most 0.091 nA at tt
   and 0.189 nA at ff. EN rising restarts it as a supply ramp does, within
-  52.3, 63.3 and 56.3 us, with a pin peak of at most 108.0 nA (enable bench in
+  69.2, 80.1 and 46.6 us, with a pin peak of at most 109.5 nA (enable bench in
   signoff run). EN can be held low through the supply ramp. Drive EN from the
   always-on domain; a floating EN is not defined.
-- A 0.5 V step of 100 ns through 10 kOhm on one pin puts at most 4.19 fC and
-  an 11.6 nA spike on the other (isolation bench, ss). The supply rejection of
+- A 0.5 V step of 100 ns through 10 kOhm on one pin puts at most 4.21 fC and
+  an 11.7 nA spike on the other (isolation bench, ss). The supply rejection of
   a pin held at 0.9 V is 2.75, 10.6 and 37.4 nA/V at 1 kHz, 100 kHz and 1 MHz;
   with the next stage on the pin, whose voltage then follows VDD, the pin's
   own 0.45 pF adds to it: 6.2, 328 and 842 nA/V (tt, supply rejection bench in
