@@ -360,8 +360,8 @@ from the top's extraction, in signoff run, unless another run is named.
      - M
      - signoff/virga_bias_top.toml lists the seven leaves and the top, and
        its benches probe pins only, with absolute rows: 93.2 to 107.9 nA on a
-       dc read, startup_fast at most 65.5 us and a pin peak of at most
-       111.1 nA (signoff run of signoff/virga_bias_top.toml).
+       dc read, startup_fast at most 83.0 us and a pin peak of at most
+       111.2 nA (signoff run of signoff/virga_bias_top.toml).
      - output_a_corners, output_b_corners, startup_fast and the pin peak on
        the extracted top
    * - H5

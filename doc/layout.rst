@@ -467,10 +467,10 @@ top (benches/dc_top.sp, benches/startup_top.sp):
      - 99.39, 93.22, 107.92 nA
    * - startup_fast (10 us ramp)
      - at most 200 us
-     - 52.2, 65.5, 57.3 us
+     - 71.3, 83.0, 47.5 us
    * - pin peak after the 10 us ramp passes 1.62 V
      - at most 200 nA
-     - 103.0, 96.7, 111.1 nA
+     - 106.4, 99.3, 111.2 nA
 
 .. image:: virga_bias_layout.png
 

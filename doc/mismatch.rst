@@ -36,7 +36,8 @@ configurations directly in signoff/, so these rows gate nothing there.
      - startup_fast_mismatch, startup_slow_mismatch,
        startup_settled_low_mismatch, startup_settled_high_mismatch,
        startup_off_drop_mismatch, startup_kick_level_mismatch,
-       interrupt_low_mismatch, interrupt_high_mismatch
+       interrupt_low_mismatch, interrupt_high_mismatch,
+       interrupt_recovery_mismatch, interrupt_peak_mismatch
 
 - Both halves use ``--seed 5``, so sample k carries the ngspice seed
   50000 + k, apart from CI's seeds 1 to 30.
@@ -44,13 +45,16 @@ configurations directly in signoff/, so these rows gate nothing there.
   most 200 us, the settled output from 74.1 to 133.3 nA) and the project's
   limits on the latch (OFF within 50 mV of VDD and S within 50 mV of VSS 1 ms
   after the ramp) and on supply interruptions (every output back within 5 %
-  1 ms after the supply returns). A sample stuck at zero fails the settled low
+  1 ms after the supply returns, both outputs within 5 % at most 200 us after
+  the supply passes 1.62 V on its way back, and a pin peak of at most 200 nA
+  after that moment). A sample stuck at zero fails the settled low
   row or an interrupt row, and a kick left on fails the latch rows.
 - trim_b_sigma is the project's aim for the spread of output B after trim, a
   sigma of at most 0.8 % at each corner, which puts the specification's 4 % at
   5 sigma.
 - Every leaf is simulated as its capacitance extraction, with the routes
-  between the leaves estimated in design/virga_bias.spice. signoff labels such
+  between the leaves on the capacitors of benches/routes.inc, taken from the
+  top's extraction. signoff labels such
   runs "configured" in values.csv.
 - benches/mismatch_summary.py reads spec/values.csv of each run and prints, for
   each row and corner, the samples found against the samples run, the mean,
@@ -62,15 +66,12 @@ configurations directly in signoff/, so these rows gate nothing there.
 Results
 -------
 
-The figures below come from the two halves of ``make mismatch`` on the six
-extracted leaves, summarised by ``make mismatch-summary``. The trim half ran
-as the target's ``signoff sim`` command, with ``-j 6``, before
-trim_b_sigma was added to the configuration, so its log holds the verdicts of
-trim_a and trim_b only and the sigma of output B is read from the summary. It
-ran while vb_startup was keyed through a scratch configuration on a copy of
-the same drawing (design/vb_startup.spice and layout/vb_startup.tcl unchanged,
-by their hashes). The start-up half ran as committed. Every sample met its
-row (signoff sim verdicts), and no sample stayed at zero or kept the kick on.
+The figures below come from the two halves of ``make mismatch`` on commit
+3c03249 (seven leaves extracted, seven kick diode units), run as the targets
+with ``MISMATCH_JOBS=8`` and summarised by ``make mismatch-summary``. The
+start-up half took 1756 s and the trim half 1410 s. Every sample met its row
+(signoff sim verdicts), and no sample stayed at zero or kept the kick on. The
+trim half exits 1 for trim_b_sigma alone, missed at ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -85,59 +86,59 @@ row (signoff sim verdicts), and no sample stayed at zero or kept the kick on.
    * - trim_a (%)
      - tt
      - 200
-     - -0.43
-     - 0.74
-     - -2.25
-     - 1.04
+     - -0.45
+     - 0.70
+     - -1.98
+     - 1.12
    * - trim_a (%)
      - ss
      - 200
-     - -0.66
-     - 0.76
-     - -2.11
-     - 1.14
+     - -0.64
+     - 0.75
+     - -2.09
+     - 0.77
    * - trim_a (%)
      - ff
      - 200
-     - -0.53
-     - 0.73
-     - -2.16
-     - 1.02
+     - -0.46
+     - 0.74
+     - -1.93
+     - 1.09
    * - trim_b (%)
      - tt
      - 200
-     - -0.41
-     - 0.83
-     - -2.15
-     - 1.62
+     - -0.43
+     - 0.78
+     - -2.46
+     - 1.67
    * - trim_b (%)
      - ss
      - 200
-     - -0.65
+     - -0.60
      - 0.83
-     - -2.54
-     - 1.37
+     - -2.33
+     - 1.27
    * - trim_b (%)
      - ff
      - 200
-     - -0.50
-     - 0.75
-     - -2.29
-     - 1.26
+     - -0.44
+     - 0.81
+     - -2.41
+     - 1.60
    * - startup_fast_mismatch (us)
      - ss
      - 30
-     - 63.6
-     - 9.6
-     - 54.2
-     - 83.6
+     - 83.7
+     - 8.0
+     - 59.2
+     - 94.9
    * - startup_fast_mismatch (us)
      - ff
      - 30
-     - 51.2
-     - 2.8
-     - 44.2
-     - 55.6
+     - 47.4
+     - 1.8
+     - 44.5
+     - 52.2
    * - startup_slow_mismatch (us)
      - ss, ff
      - 30 each
@@ -148,59 +149,87 @@ row (signoff sim verdicts), and no sample stayed at zero or kept the kick on.
    * - startup_settled_low_mismatch (nA)
      - ss
      - 30
-     - 92.1
-     - 4.5
-     - 85.0
-     - 101.9
+     - 92.0
+     - 4.4
+     - 84.6
+     - 101.7
    * - startup_settled_low_mismatch (nA)
      - ff
      - 30
      - 106.8
-     - 4.2
-     - 100.1
-     - 116.0
+     - 4.1
+     - 99.8
+     - 115.8
    * - startup_settled_high_mismatch (nA)
      - ss
      - 30
-     - 92.4
-     - 4.5
+     - 92.3
+     - 4.4
      - 85.0
      - 102.0
    * - startup_settled_high_mismatch (nA)
      - ff
      - 30
      - 107.1
-     - 4.2
+     - 4.1
      - 100.2
      - 116.1
    * - startup_off_drop_mismatch (uV)
      - ss
      - 30
-     - 10.7
-     - 0.4
-     - 9.8
-     - 11.6
+     - 18.0
+     - 0.8
+     - 16.6
+     - 19.8
    * - startup_off_drop_mismatch (uV)
      - ff
      - 30
-     - 24.1
-     - 2.4
-     - 19.9
-     - 29.4
+     - 38.1
+     - 3.2
+     - 33.0
+     - 45.3
    * - startup_kick_level_mismatch (uV)
      - ss
      - 30
      - 1.05
      - 0.03
      - 1.00
-     - 1.11
+     - 1.10
    * - startup_kick_level_mismatch (uV)
      - ff
      - 30
      - 2.27
      - 0.05
      - 2.18
-     - 2.36
+     - 2.35
+   * - interrupt_recovery_mismatch (us)
+     - ss
+     - 30
+     - 77.3
+     - 10.4
+     - 63.4
+     - 94.7
+   * - interrupt_recovery_mismatch (us)
+     - ff
+     - 30
+     - 50.1
+     - 1.9
+     - 47.2
+     - 55.1
+   * - interrupt_peak_mismatch (nA)
+     - ss
+     - 30
+     - 137.2
+     - 0.5
+     - 136.2
+     - 138.3
+   * - interrupt_peak_mismatch (nA)
+     - ff
+     - 30
+     - 173.6
+     - 4.3
+     - 166.5
+     - 182.6
    * - interrupt_low_mismatch, interrupt_high_mismatch
      - ss, ff
      - 30 each
@@ -209,21 +238,24 @@ row (signoff sim verdicts), and no sample stayed at zero or kept the kick on.
      - 1.000
      - 1.000
 
-- The worst trimmed output is trim_b at ss, -2.54 % (sample 50120), against
-  4 %, and the margin to the row is 1.46 % at the worst of 600 samples. Before
-  the output units were enlarged the worst was -3.23 % and the sigma of
-  output B 1.04 to 1.11 % (same seeds, vb_core extracted, 2/3 um units).
-- Output B's sigma is 0.833 % at tt and ss and 0.752 % at ff, so the aim of
-  0.8 % is missed at tt and ss. Output A, which the trim reads, has a sigma of
-  0.73 to 0.76 %, and output B cannot spread less than A. The three unit sizes
-  tried are in doc/failures.rst, and the aim stands in signoff/pending.
-- The untrimmed output at code 13 spreads with a sigma of about 4.5 % (settled
-  rows). The lowest sample, 85.0 nA at ss, keeps 10.9 nA of margin to the
-  trim range's lower end of 74.1 nA.
-- The slowest start-up is 83.6 us (ss, sample 50026), against 200 us and the
-  aim of 100 us.
-- The pin peak of the 10 us ramp stays between 89.3 and 116.1 nA over the 60
-  start-up samples (signoff sim's own summary of peak_fast_na in
-  build/mismatch/startup.log), under the project's limit of 200 nA.
+- The worst trimmed output is trim_b at tt, -2.45 % (sample 50120), against
+  4 %, a margin of 1.55 % at the worst of 600 samples. Before the output units
+  were enlarged the worst was -3.23 % and the sigma of output B 1.04 to 1.11 %
+  (same seeds, vb_core extracted, 2/3 um units).
+- Output B's sigma is 0.777, 0.835 and 0.812 % at tt, ss and ff, so the aim of
+  0.8 % is missed at ss and ff. Output A, which the trim reads, has a sigma of
+  0.70 to 0.75 %, and output B cannot spread less than A. The three unit sizes
+  tried are in doc/failures.rst, and the aim stands in signoff/pending. With
+  six leaves and estimated routes the same seeds gave 0.833, 0.833 and
+  0.752 %, so the spread of the sigma between runs is a few hundredths of a
+  percent.
+- The untrimmed output at code 13 spreads with a sigma of about 4.4 % (settled
+  rows). The lowest sample, 84.6 nA at ss (sample 50008), keeps 10.5 nA of
+  margin to the trim range's lower end of 74.1 nA.
+- The slowest start-up is 94.9 us (ss, sample 50008, the lowest current),
+  against 200 us and the aim of 100 us, and the slowest recovery 94.7 us in
+  the same sample.
+- The pin peak after an interruption is at most 182.6 nA (ff, sample 50002,
+  the highest current), under the project's limit of 200 nA.
 - Every interruption and dip returns both outputs to their values in every
   sample (the ratios read 1.000 to four places).

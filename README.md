@@ -129,7 +129,8 @@ build/venv):
 `.ci/run` checks the tools (ngspice, openvaf, signoff, magic, netgen, klayout
 and the kit), installs the Python packages and calls `make test`. All nine
 verdicts are SIGNOFF PASS, and both planted circuit faults and the layout
-fault are caught. CI_RUN_NOTE
+fault are caught. On this machine (8 cores) `make test` took 762 s after
+`make setup`.
 
 Other targets, outside CI:
 
