@@ -24,17 +24,19 @@ Xdut VDD VSS IOUTA IOUTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN PG PG virga_bias_route
 
 * PIN TERMINATIONS
 * Each pin reaches, through its ammeter, either the 0.9 V source or its next
-* stage. hold_a and hold_b pick one by turning a 1 mOhm link into 1 TOhm. One
+* stage. hold_a and hold_b pick one by turning a 1 Ohm link into 1 TOhm. One
 * macro at a time, because at ss the operating point of three in one deck
 * fails and the transient that replaces it leaves them stuck.
+* Links of 1 mOhm beside 1 TOhm left the operating point with pin B held at ff
+* 7 and 15 % low on the two pins; 1 Ohm drops 0.1 uV at 100 nA.
 .param hold_a=1 hold_b=0 held=0.9
 vhold HOLD 0 {held}
 vma PA IOUTA 0 $ ammeter, positive when the pin sinks
 vmb PB IOUTB 0
-rholda PA HOLD {1e-3 + (1 - hold_a) * 1e12}
-rholdb PB HOLD {1e-3 + (1 - hold_b) * 1e12}
-rloada PA LA {1e-3 + hold_a * 1e12}
-rloadb PB LB {1e-3 + hold_b * 1e12}
+rholda PA HOLD {1 + (1 - hold_a) * 1e12}
+rholdb PB HOLD {1 + (1 - hold_b) * 1e12}
+rloada PA LA {1 + hold_a * 1e12}
+rloadb PB LB {1 + hold_b * 1e12}
 XLA LA VDD VSS next_stage
 XLB LB VDD VSS next_stage
 

@@ -197,6 +197,15 @@ def transistor_view(extracted):
     return f"{', '.join(extracted)} extracted" if extracted else "schematic"
 
 
+def plot_view(extracted):
+    """Short view for a plot title; the characteristics table names every cell."""
+    if not extracted:
+        return "schematic"
+    if len(extracted) == 1:
+        return f"{extracted[0]} extracted"
+    return f"{len(extracted)} leaves extracted"
+
+
 def view_name(labels, extracted, model=False):
     if len(labels) != 1:
         raise DataError(f"values carry the netlist labels {sorted(labels)}, expected one")

@@ -75,7 +75,7 @@ def load(arguments):
     values = data.read_values(spec / "values.csv")
     extracted = data.extracted_cells(arguments.signoff / "netlists")
     inputs["table"] = data.characteristics(rows, values, extracted)
-    inputs["view"] = data.transistor_view(extracted)
+    inputs["view"] = data.plot_view(extracted)
     corners = data.read_corners(arguments.config)
     absent = [corner for corner in CORNERS if "temp" not in corners.get(corner, {})]
     if absent:

@@ -507,3 +507,14 @@ against 55.3 us). The kick node is now seven units, near 80 nA, and every
 crossing starts, recovers and wakes within 88.2 us. The typical start is
 slower for it, 71.3 us against 52.4 us at tt, since the outputs pass the band
 and come back.
+
+Supply rejection bench on a badly scaled switch
+-----------------------------------------------
+
+The supply rejection bench picks the held pin by links of 1 mOhm or 1 TOhm.
+At ff, with pin B held, its operating point read 100.3 and 92.1 nA on the two
+pins where the other cases read 107.9 nA (make datasheet). Tighter tolerances
+moved the readings to -276 or 499 nA, so the solution was lost in the
+conditioning of the matrix, not in the circuit. With links of 1 Ohm every case
+reads 107.9 nA at ff and the figures at 1 kHz, 100 kHz and 1 MHz stay within
+0.01 nA/V (signoff sim at ff, seven leaves extracted).

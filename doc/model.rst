@@ -81,19 +81,19 @@ voltage before they enter av, at and bt. At ss and ff the bench runs at 27 C
 and 1.8 V as well, so only the process and the passives change the card.
 
 Cards from ``make model-sweeps`` in ``make datasheet`` (signoff sim at tt, ss
-and ff, six leaves extracted, run folders
+and ff, seven leaves extracted, commit 3c03249, run folders
 build/model/fit/spec/model/CORNER/virga_bias_model.spice):
 
 ==========  ================================  =========  =========  =========
 Parameter   Meaning                           tt         ss         ff
 ==========  ================================  =========  =========  =========
-iu          unit current (nA)                 2.36798    2.26956    2.46719
-av          supply coefficient (%/V)          0.5119     0.5136     0.5103
-at          linear temperature (ppm/C)        807.3      829.2      787.1
-bt          quadratic temperature (ppm/C2)    3.867      3.739      4.025
+iu          unit current (nA)                 2.36772    2.26930    2.46694
+av          supply coefficient (%/V)          0.5120     0.5137     0.5104
+at          linear temperature (ppm/C)        807.3      829.3      787.0
+bt          quadratic temperature (ppm/C2)    3.855      3.729      4.010
 vref        pin voltage where f = 1 (V)       0.89993    0.89993    0.89993
-vknee       compliance knee (mV)              34.22      34.21      34.24
-gout        output conductance (%/V)          0.2495     0.2589     0.2415
+vknee       compliance knee (mV)              34.23      34.22      34.24
+gout        output conductance (%/V)          0.2458     0.2514     0.2407
 vfit        supply of the fit (V)             1.8        1.8        1.8
 tfit        temperature of the fit (C)        27         27         27
 vtrim       trim threshold width (mV)         20         20         20
@@ -161,7 +161,7 @@ stage:
 
 The sweep runs ngspice with the .spiceinit that signoff wrote for the fit run,
 so in the same mode as the benches. At tt, code 13, 27 C and 1.8 V it gives
-99.442 nA, the model's value in compare.csv.
+99.416 nA, the model's value in compare.csv.
 
 Drift is (max - min) over 0 to 70 C against the 27 C value, the worse output.
 Line is (max - min) over the supply range against the 1.8 V value, per volt.
@@ -174,13 +174,13 @@ but do not change the exit status.
 Corner  Supply    Drift, worst      Line, worst       Over 8 %     Misses
         (V)       (%)               (%/V)
 ======  ========  ================  ================  ===========  ======
-tt      1.8       6.116 (code 0)    0.7613 (code 31)  none         none
-ss      1.62      6.256 (code 0)    0.7725 (code 31)  none         none
-ff      1.98      5.991 (code 0)    0.7518 (code 31)  none         none
+tt      1.8       6.114 (code 0)    0.7577 (code 31)  none         none
+ss      1.62      6.255 (code 0)    0.7651 (code 31)  none         none
+ff      1.98      5.988 (code 0)    0.7511 (code 31)  none         none
 ======  ========  ================  ================  ===========  ======
 
 Every figure in this table comes from the model, with cards fitted to the
-transistors with the six leaves extracted. Drift varies by at most 0.003 % and line
+transistors with the seven leaves extracted. Drift varies by at most 0.003 % and line
 by at most 0.0001 %/V between codes, because the temperature and supply terms
 are shared by every code and only f follows the pin voltage. The drift bench,
 which runs the transistors after the production trim, gives 6.26 % at ss in

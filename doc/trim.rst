@@ -98,8 +98,9 @@ Simulated parts
 ---------------
 
 A simulated part is the whole macro at tt, 27 C and 1.8 V in the trim
-testbench of virga_trim/bench.py, with the six leaves as their capacitance
-extractions (build/extracted/LEAF.spice, written by ``signoff extract
+testbench of virga_trim/bench.py, with the seven leaves as their capacitance
+extractions and the route capacitors of benches/routes.inc
+(build/extracted/LEAF.spice, written by ``signoff extract
 signoff/virga_bias.toml`` with the leaves listed in EXTRACTED_CELLS of
 virga_trim/lot.py). The model header is the one that signoff writes for a
 sampled run:
@@ -145,37 +146,38 @@ lot on two parts.
 Result of the 100-part lot
 --------------------------
 
-``make trim-lot`` (lot seed 7, parts 1 to 100, six leaves extracted, tt,
-27 C, 1.8 V, 8 jobs) took about 2.5 minutes. Every part passed. An earlier run
-of ``make datasheet`` simulated vb_startup as its schematic, because the lot
-tool did not yet list its extraction, and gave the same code counts, with the
-least, mean and most of each error within 0.003 %.
+``make trim-lot`` in ``make datasheet`` (lot seed 7, parts 1 to 100, commit
+3c03249 with the seven leaves extracted and the routes of benches/routes.inc,
+tt, 27 C, 1.8 V, 8 jobs) took about 3 minutes. Every part passed.
 
-The code-16 reading of output A spread from 92.18 to 123.37 nA (mean 106.89
-nA, sigma 5.08 nA). A part giving exactly 100 nA at code 13 reads 107.1 nA
+The code-16 reading of output A spread from 91.91 to 123.57 nA (mean 106.91
+nA, sigma 5.17 nA). A part giving exactly 100 nA at code 13 reads 107.1 nA
 there (45/42 of 100 nA).
 
 =====  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
 Code   7   9   10  11  12  13  14  15  16  17  18  19  20
-Parts  1   1   2   16  21  14  24  12  4   2   1   1   1
+Parts  1   1   5   10  22  21  16  12  7   1   1   1   2
 =====  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
 
 ===============  =======  ======  =======  =====  ==========
 Figure (%)       Least    Mean    Most     Sigma  Worst part
 ===============  =======  ======  =======  =====  ==========
-error_a_pct      -1.779   -0.108  +1.448   0.740  91
-error_b_pct      -2.324   -0.077  +1.663   0.808  91
+error_a_pct      -1.443   +0.046  +1.604   0.759  75
+error_b_pct      -1.645   +0.031  +1.833   0.829  75
 ===============  =======  ======  =======  =====  ==========
 
-- The worst part is part 91 (seed 1000007091), with output A at -1.78 % and
-  output B at -2.32 %. It read 92.80 nA at code 16 and took code 19.
-- The next worst outputs are part 54 (output B -2.11 %, code 18) and part 93
-  (output B -1.86 %, code 17).
-- Output B spreads more than output A (sigma 0.81 % against 0.74 %), because
+- The worst part is part 75 (seed 1000007075), with output A at +1.60 % and
+  output B at +1.83 %. It read 103.38 nA at code 16 and took code 15.
+- The next worst outputs are part 29 (output B +1.70 %, code 14) and part 74
+  (output B +1.70 %, code 12).
+- Output B spreads more than output A (sigma 0.83 % against 0.76 %), because
   the code is computed from output A alone and B adds the mismatch of its own
-  units. The margin to the 4 % window is 1.68 % at the worst of 100 parts.
+  units. The margin to the 4 % window is 2.17 % at the worst of 100 parts.
   With the earlier 2/3 um output units (vb_core alone extracted, seeds 7001 to
   7100) output B had a sigma of 1.06 % and a worst of -3.59 %.
+- The lot with six leaves extracted and estimated routes (an earlier
+  ``make trim-lot``) had a mean error of -0.108 % on output A, a worst part at
+  -2.32 % on output B and sigmas of 0.74 and 0.81 %.
 
 These errors are the tester's readings at 0.9 V, not the pin currents into the
 next stage that the signoff trim bench holds to trim_a and trim_b. With seed

@@ -298,3 +298,9 @@ def test_rejection_falling_frequency_fails(tmp_path):
     copy_with(tmp_path, REJECTION / "supply_rejection.txt", lambda text: text.replace(" 1.0e+06", " 1.0e+02"))
     with pytest.raises(data.DataError, match="frequency"):
         data.read_rejection(tmp_path)
+
+
+def test_plot_view_counts_leaves():
+    assert data.plot_view([]) == "schematic"
+    assert data.plot_view(["vb_core"]) == "vb_core extracted"
+    assert data.plot_view(["vb_core", "vb_pmirror", "vb_startup"]) == "3 leaves extracted"
