@@ -112,7 +112,14 @@ On the 1 ms ramp both outputs are inside 5 % before the ramp reaches 1.62 V, so
 startup_slow reads 0 us at every corner. Beyond CI, on the seven extracted
 leaves:
 
-BEYOND_CI
+| Run | Result |
+|---|---|
+| `make crossings`, tt, ss, ff and six crossings of supply, temperature and passives | every row met; the slowest start 85.4 us, recovery 88.2 us and wake from EN 87.7 us, all at ff, 1.62 V and 70 C; the highest pin peak 174.7 nA at ff (doc/crossings.rst) |
+| `make mismatch`, seed 5, 200 trim samples a corner and 30 start-up samples at ss and ff | trim_a and trim_b met on all 600 samples (worst -2.45 %); trim_b_sigma 0.777, 0.835 and 0.812 % against the aim of 0.8 %, open in signoff/pending; every start-up and interruption row met, slowest start 94.9 us, slowest recovery 94.7 us, highest pin peak 182.6 nA (doc/mismatch.rst) |
+| `make trim-lot`, 100 parts at tt | every part passed, worst +1.83 % on output B (doc/trim.rst) |
+| `make model-sweeps`, every code over 0 to 70 C and 1.62 to 1.98 V | drift at most 6.255 % and line at most 0.7651 %/V, from the model (doc/model.rst) |
+
+All four ran on commit 3c03249 with the seven leaves extracted.
 
 doc/datasheet.rst collects the characteristics and the main curves.
 
