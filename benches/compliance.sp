@@ -65,8 +65,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(force) i(vma1) i(vmb2)
-* uic: every supply starts at 0 V, so the operating point is all zeros, and
-* finding it by gmin stepping cost about 14 s a run.
+* uic: every supply starts at 0 V with the macro off, so the run starts from
+* zero node voltages, the forced pin at its first level, instead of an
+* operating point found by gmin stepping, which cost about 14 s a run.
 tran 1u 1m uic
 wrdata compliance.txt v(force) i(vma1) i(vmb2)
 .endc

@@ -49,8 +49,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(stepb) i(vma) v(stepa) i(vmb)
-* uic: every supply starts at 0 V, so the operating point is all zeros, and
-* finding it by gmin stepping cost about 14 s a run.
+* uic: every supply starts at 0 V with the macro off, so the run starts from
+* zero node voltages, the held pin at its first level, instead of an
+* operating point found by gmin stepping, which cost about 14 s a run.
 tran 10n 920u 0 0.2u uic
 wrdata isolation.txt v(stepb) i(vma) v(stepa) i(vmb)
 .endc

@@ -102,12 +102,13 @@ The start at ff_low_vdd
 Hot transistors at the low supply give the slowest start. With eight kick
 diode units the start there took 99.5 us, the recovery 101.0 us and the wake
 from EN 100.3 us, and interrupt_recovery_aim and enable_time were missed
-(make crossings on commit 1fa3842). The latch let go with NR 40 mV below its
+(make crossings on commit 1fa3842, seven leaves extracted). The latch let go with NR 40 mV below its
 final value and the core crept the rest of the way in a tail of about 54 us.
 Seven units give a stronger kick, which carries the core nearer its final
 state before the latch lets go (doc/failures.rst, "Slow start at ff and
 1.62 V"). The price is at tt, where the outputs now pass the 5 % band and come
-back: startup_fast there went from 52.4 to 71.3 us, still inside the aim.
+back: startup_fast there went from 52.4 to 71.3 us (the two make crossings
+runs, seven leaves extracted), still inside the aim.
 
 - The latch node OFF sits within 37 uV of VDD and the kick node S within
   2.4 uV of VSS 1 ms after either ramp, so the start-up block stays at leakage

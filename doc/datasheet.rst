@@ -113,15 +113,16 @@ nets, IIN and NC at VSS, the start-up latch armed and its pull-up's supply
 opened. It then draws 0.105 nA at tt, and each pin leaks at most 0.091 nA at tt
 and 0.189 nA at ff. EN rising restarts it as a supply ramp does, within 80.1 us
 at every corner and with a pin peak of at most 109.5 nA, after EN low for 2 us,
-for 1 ms or through the supply ramp (enable bench).
+for 1 ms or through the supply ramp (enable bench in signoff run, seven leaves
+extracted).
 
 The macro recovers from supply interruptions by itself. After the supply falls
 to 0 V for 0.5 to 200 us, or dips to 0.3, 0.6, 1.0 or 1.3 V for 100 us, vb_enable
 sees the core's cascodes starved, resets the macro to its power-on state for a
 few microseconds, and the start-up kick restarts it. Both outputs are back
 within 5 % at most 76.7 us after the supply passes 1.62 V on its way back, with
-a pin peak of at most 174.7 nA (interrupt bench, rows interrupt_recovery and
-interrupt_peak at every corner).
+a pin peak of at most 174.7 nA (interrupt bench in signoff run, seven leaves
+extracted, rows interrupt_recovery and interrupt_peak at every corner).
 
 The corners of the characteristics are:
 

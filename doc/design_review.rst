@@ -332,7 +332,7 @@ from the top's extraction, in signoff run, unless another run is named.
        with PC near PG looks like. The reset holds the armed power-on state
        for a few microseconds, timed by TB, and the kick then starts the core.
        Every case now recovers within 46.8, 76.7 and 50.4 us at tt, ss and ff
-       (signoff run, seven kick diode units).
+       (signoff run, seven leaves extracted, seven kick diode units).
      - interrupt_recovery (200 us) and interrupt_recovery_aim (100 us,
        stretch) at every corner; interrupt_recovery_mismatch (make mismatch);
        make crossings
@@ -344,7 +344,8 @@ from the top's extraction, in signoff run, unless another run is named.
      - The outputs leave each cascode by a stacked via on metal3 tracks of
        their own between VSS shields, over a VSS metal2 plane: 0.55 fF from
        A to B and 1.0 and 1.5 fF from IIN to the outputs (extraction of
-       vb_output_mirror). The held output now sees at most 4.21 fC.
+       vb_output_mirror). The held output now sees at most 4.21 fC (isolation
+       bench in signoff run, seven leaves extracted).
      - isolation (10 fC) at every corner, both orders
    * - H3
      - interrupt_high judged the lower of the two outputs, so one output

@@ -326,7 +326,9 @@ part must fall to about 0.3 % to meet the aim. The area that does not scale
 points at a term other than the mirror's threshold, and the next candidates are
 the cascode (2/1.5 um) and the input side. The aim stays open in
 signoff/pending with its best figure; the specification's limit of 4 % on every
-sample is met with a worst of -2.54 % (doc/mismatch.rst).
+sample is met with a worst of -2.54 % (doc/mismatch.rst). With the seven
+leaves extracted and the routes of the top (make mismatch on commit 3c03249)
+output B reads 0.777, 0.835 and 0.812 % and the worst sample -2.45 %.
 
 Trim-switch bench hid a wrong gate
 ----------------------------------
@@ -503,18 +505,21 @@ at ff and 1.62 V:
      - make crossings, extracted leaves
 
 Six units overshot past the 5 % band at tt after an interruption (67.4 us
-against 55.3 us). The kick node is now seven units, near 80 nA, and every
-crossing starts, recovers and wakes within 88.2 us. The typical start is
-slower for it, 71.3 us against 52.4 us at tt, since the outputs pass the band
-and come back.
+against 55.3 us, make crossings on a working copy with six units, extracted
+leaves). The kick node is now seven units, near 80 nA, and every
+crossing starts, recovers and wakes within 88.2 us (make crossings, extracted
+leaves). The typical start is slower for it, 71.3 us against 52.4 us at tt
+(signoff run against the earlier make crossings, extracted leaves), since the
+outputs pass the band and come back.
 
 Supply rejection bench on a badly scaled switch
 -----------------------------------------------
 
 The supply rejection bench picks the held pin by links of 1 mOhm or 1 TOhm.
 At ff, with pin B held, its operating point read 100.3 and 92.1 nA on the two
-pins where the other cases read 107.9 nA (make datasheet). Tighter tolerances
-moved the readings to -276 or 499 nA, so the solution was lost in the
+pins where the other cases read 107.9 nA (make datasheet, seven leaves
+extracted). Tighter tolerances, in ngspice on the ff deck of that run, moved
+the readings to -276 or 499 nA, so the solution was lost in the
 conditioning of the matrix, not in the circuit. With links of 1 Ohm every case
 reads 107.9 nA at ff and the figures at 1 kHz, 100 kHz and 1 MHz stay within
 0.01 nA/V (signoff sim at ff, seven leaves extracted).

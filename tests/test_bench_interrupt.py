@@ -234,8 +234,8 @@ def test_slowest_case_sets_recovery(tmp_path, swap):
     first, last = (slow, quick) if swap else (quick, slow)
     write_all(tmp_path, {"off_2u": first, "dip_1v0": last})
     figures = interrupt_post.interrupt_figures(tmp_path)
-    lead = 1 if swap else 2.25
-    assert figures["recovery_us"] == pytest.approx(lead + 90 + 59.91, abs=0.3)
+    before_end = 1 if swap else 2.25
+    assert figures["recovery_us"] == pytest.approx(before_end + 90 + 59.91, abs=0.3)
 
 
 # FAILING CIRCUITS

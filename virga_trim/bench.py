@@ -208,8 +208,9 @@ class BenchCircuit:
         self.session.command(*commands)
         self.stop_numbers = self._stop_numbers()
 
-        # uic: the supply and trim pins start at 0 V, so the operating point is
-        # all zeros, and finding it by gmin stepping cost about 14 s a power-up.
+        # uic: the supply and trim pins start at 0 V with the macro off, so the
+        # run starts from zero node voltages, the tester's pins at their levels,
+        # instead of an operating point found by gmin stepping (about 14 s).
         self.session.command(f"tran {number(MAX_STEP)} {number(RUN_LIMIT)} 0 {number(MAX_STEP)} uic")
         self.plot = self.session.variable("curplot")
         self.position = -1
