@@ -68,7 +68,11 @@ Start is startup_fast after the 10 us ramp and its pin peak; the 1 ms ramp
 settles within 5 % before the supply reaches 1.62 V at every crossing. Enable
 is the longest of the three enable cases, and the interrupt columns the
 longest recovery and highest pin peak of the nine interruption cases, whose
-ratios all read 1.000. Every row that applies is met at every crossing:
+ratios all read 1.000. The interrupt bench brings the supply back to VDD 10 us
+after it starts to return, from any level, and the interrupt peaks hold for
+that edge; a return at the slope of the 10 us supply ramp raises the peak
+above 200 nA while the edge lasts. Every row that applies is met at every
+crossing:
 
 ====================================  ================  ==========  ============  ======
 Row                                   Limit             Worst       Where         Status
@@ -85,7 +89,7 @@ startup_kick_level                    at most 50 mV     0.0024 mV   ss_high_vdd 
 interrupt_low, interrupt_high         0.95 to 1.05      1.000       every corner  met
 interrupt_recovery                    at most 200 us    88.2 us     ff_low_vdd    met
 interrupt_recovery_aim                at most 100 us    88.2 us     ff_low_vdd    met
-interrupt_peak                        at most 200 nA    174.7 nA    ff            met
+interrupt_peak (10 us return)         at most 200 nA    174.7 nA    ff            met
 enable_time                           at most 100 us    87.7 us     ff_low_vdd    met
 enable_peak                           at most 200 nA    112.8 nA    ss_high_vdd   met
 isolation                             at most 10 fC     4.21 fC     ss            met

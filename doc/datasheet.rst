@@ -122,7 +122,10 @@ sees the core's cascodes starved, resets the macro to its power-on state for a
 few microseconds, and the start-up kick restarts it. Both outputs are back
 within 5 % at most 76.7 us after the supply passes 1.62 V on its way back, with
 a pin peak of at most 174.7 nA (interrupt bench in signoff run, seven leaves
-extracted, rows interrupt_recovery and interrupt_peak at every corner).
+extracted, rows interrupt_recovery and interrupt_peak at every corner). The
+bench brings the supply back to VDD 10 us after it starts to return, from any
+level, and the peak holds for that edge. A return at the slope of the 10 us
+supply ramp raises the peak above 200 nA while the edge lasts.
 
 The corners of the characteristics are:
 

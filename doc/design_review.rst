@@ -372,8 +372,8 @@ from the top's extraction, in signoff run, unless another run is named.
      - The reset pulls IIN and NC to VSS with PG and PC held at VDD. Their
        switches are weak, because a fast fall of NC put up to 183 nA on the
        pins through the output cascodes (doc/failures.rst). The worst pin
-       peak after a supply returns is 174.7 nA, at ff after a dip to 1.0 V,
-       where the core rides through and no reset is needed.
+       peak after a supply returns to VDD in 10 us is 174.7 nA, at ff after a
+       dip to 1.0 V, where the core rides through and no reset is needed.
      - interrupt_peak (200 nA) at every corner and in make mismatch
    * - H6
      - A long, narrow series pfet in the pull-up's supply would drop about
@@ -399,6 +399,13 @@ from the top's extraction, in signoff run, unless another run is named.
        schematic and drawing together, and is caught (startup_fast fails at
        1e6 us).
      - faults of signoff run
+   * - H9
+     - Documents gave the interrupt peak without its 10 us return (a
+       ramp-slope return exceeds 200 nA) and the schematic's trim-change
+       residue.
+     - M
+     - Both state their conditions; the trim note keeps only the time constant.
+     - interrupt_peak, 10 us return only
 
 Minor findings, adopted: the floorplan is three rows (291.2 x 180.3 um), the
 coupling of PG and PC to VDD stays a capacitor to VDD in benches/routes.inc,

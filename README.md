@@ -80,7 +80,7 @@ The project adds rows of its own, also met in the same runs:
 | interrupt_low, interrupt_high | 0.95 to 1.05 | 1.000 | all | signoff run, interrupt bench (either output 1 ms after the supply returns, over its value before; 0 V for 0.5 to 200 us, dips to 0.3 to 1.3 V for 100 us) |
 | interrupt_recovery | at most 200 us | 76.7 us | ss | signoff run, interrupt bench (from the supply passing 1.62 V on its way back until both outputs stay within 5 %) |
 | interrupt_recovery_aim (stretch) | at most 100 us | 76.7 us | ss | the same |
-| interrupt_peak | at most 200 nA | 174.7 nA | ff, dip to 1.0 V | signoff run, interrupt bench (pin peak after the supply passes 1.62 V) |
+| interrupt_peak | at most 200 nA | 174.7 nA | ff, dip to 1.0 V | signoff run, interrupt bench (pin peak after the supply passes 1.62 V, with the supply back at VDD 10 us after it starts to return, from any level; a return at the slope of the 10 us supply ramp raises the peak above 200 nA while the edge lasts) |
 | enable_supply | at most 2 nA at tt | 0.105 nA | tt | signoff run, enable bench (VDD pin 1 ms after EN falls; 0.093 and 0.133 nA at ss and ff) |
 | enable_leak_typical, enable_leak_fast | 0.1 nA at tt, 1 nA at ff | 0.091, 0.189 nA | tt, ff | signoff run, enable bench (the larger pin current with EN low) |
 | enable_time | at most 100 us | 80.1 us | ss, EN low through the supply ramp | signoff run, enable bench (EN low for 2 us, 1 ms and through the supply ramp) |
@@ -114,8 +114,8 @@ leaves:
 
 | Run | Result |
 |---|---|
-| `make crossings`, tt, ss, ff and six crossings of supply, temperature and passives | every row met; the slowest start 85.4 us, recovery 88.2 us and wake from EN 87.7 us, all at ff, 1.62 V and 70 C; the highest pin peak 174.7 nA at ff (doc/crossings.rst) |
-| `make mismatch`, seed 5, 200 trim samples a corner and 30 start-up samples at ss and ff | trim_a and trim_b met on all 600 samples (worst -2.45 %); trim_b_sigma 0.777, 0.835 and 0.812 % against the aim of 0.8 %, open in signoff/pending; every start-up and interruption row met, slowest start 94.9 us, slowest recovery 94.7 us, highest pin peak 182.6 nA (doc/mismatch.rst) |
+| `make crossings`, tt, ss, ff and six crossings of supply, temperature and passives | every row met; the slowest start 85.4 us, recovery 88.2 us and wake from EN 87.7 us, all at ff, 1.62 V and 70 C; the highest pin peak after an interruption 174.7 nA at ff, with the supply back at VDD in 10 us (doc/crossings.rst) |
+| `make mismatch`, seed 5, 200 trim samples a corner and 30 start-up samples at ss and ff | trim_a and trim_b met on all 600 samples (worst -2.45 %); trim_b_sigma 0.777, 0.835 and 0.812 % against the aim of 0.8 %, open in signoff/pending; every start-up and interruption row met, slowest start 94.9 us, slowest recovery 94.7 us, highest pin peak 182.6 nA after an interruption, with the supply back at VDD in 10 us (doc/mismatch.rst) |
 | `make trim-lot`, 100 parts at tt | every part passed, worst +1.83 % on output B (doc/trim.rst) |
 | `make model-sweeps`, every code over 0 to 70 C and 1.62 to 1.98 V | drift at most 6.255 % and line at most 0.7651 %/V, from the model (doc/model.rst) |
 
@@ -208,7 +208,10 @@ it. The LEF (class BLOCK) covers every other metal with obstructions.
   Both outputs are back within 5 % 46.8, 76.7 and 50.4 us (tt, ss, ff) after
   the supply passes 1.62 V on its way back, with a pin peak of at most
   174.7 nA (ff, a dip to 1.0 V that the core rides through), interrupt bench
-  in signoff run. The detector draws 12.9 nA at tt (vb_enable alone).
+  in signoff run. That peak holds with the supply back at VDD 10 us after it
+  starts to return, from any level. A return at the slope of the 10 us supply
+  ramp raises the peak above 200 nA while the edge lasts. The detector draws
+  12.9 nA at tt (vb_enable alone).
 - EN low holds PG and PC at VDD and the core nets, IIN and NC at VSS, and
   opens the start-up pull-up's supply. The macro then draws 0.105 nA at tt
   (0.093 and 0.133 nA at ss and ff) and each pin leaks at most 0.091 nA at tt
@@ -222,9 +225,9 @@ it. The LEF (class BLOCK) covers every other metal with obstructions.
   with the next stage on the pin, whose voltage then follows VDD, the pin's
   own 0.45 pF adds to it: 6.2, 328 and 842 nA/V (tt, supply rejection bench in
   signoff sim; curve in doc/datasheet.rst).
-- After a trim code change the outputs move by about 0.1 nA at 50 us (time
-  constant near 20 us, trimdac bench at tt, schematic before the core was
-  drawn). The production trim waits 50 us, which is enough for its 4 % window.
+- After a trim code change the outputs settle with a time constant near 20 us
+  (trimdac bench at tt, schematic before the core was drawn). The production
+  trim waits 50 us, which is enough for its 4 % window.
 - The trim range and step are specified at typical only. At ss the range up is
   33.2 % and at ff the range down is 25.4 % and the largest step 2.58 %
   (trimdac bench, signoff sim at ss and ff, six leaves extracted before the
