@@ -70,9 +70,8 @@ is the longest of the three enable cases, and the interrupt columns the
 longest recovery and highest pin peak of the nine interruption cases, whose
 ratios all read 1.000. The interrupt bench brings the supply back to VDD 10 us
 after it starts to return, from any level, and the interrupt peaks hold for
-that edge; a return at the slope of the 10 us supply ramp raises the peak
-above 200 nA while the edge lasts. Every row that applies is met at every
-crossing:
+that edge; a return at the supply ramp's slope peaks above 200 nA
+(doc/datasheet.rst). Every row that applies is met at every crossing:
 
 ====================================  ================  ==========  ============  ======
 Row                                   Limit             Worst       Where         Status

@@ -125,7 +125,8 @@ a pin peak of at most 174.7 nA (interrupt bench in signoff run, seven leaves
 extracted, rows interrupt_recovery and interrupt_peak at every corner). The
 bench brings the supply back to VDD 10 us after it starts to return, from any
 level, and the peak holds for that edge. A return at the slope of the 10 us
-supply ramp raises the peak above 200 nA while the edge lasts.
+supply ramp raises the peak above 200 nA while the edge lasts (extracted top at
+tt, ss and ff after a dip to 1.3 V, a run outside the repository).
 
 The corners of the characteristics are:
 

@@ -400,9 +400,8 @@ from the top's extraction, in signoff run, unless another run is named.
        1e6 us).
      - faults of signoff run
    * - H9
-     - Documents gave the interrupt peak without its 10 us return (a
-       ramp-slope return exceeds 200 nA) and the schematic's trim-change
-       residue.
+     - Documents gave the interrupt peak without its 10 us supply return, and
+       the schematic's trim-change residue as the drawn macro's.
      - M
      - Both state their conditions; the trim note keeps only the time constant.
      - interrupt_peak, 10 us return only

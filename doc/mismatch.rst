@@ -257,6 +257,7 @@ trim half exits 1 for trim_b_sigma alone, missed at ss and ff.
   the same sample.
 - The pin peak after an interruption is at most 182.6 nA (ff, sample 50002,
   the highest current), under the project's limit of 200 nA, with the supply
-  back at VDD 10 us after it starts to return.
+  back at VDD 10 us after it starts to return; a return at the supply ramp's
+  slope peaks above 200 nA (doc/datasheet.rst).
 - Every interruption and dip returns both outputs to their values in every
   sample (the ratios read 1.000 to four places).

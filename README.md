@@ -80,7 +80,7 @@ The project adds rows of its own, also met in the same runs:
 | interrupt_low, interrupt_high | 0.95 to 1.05 | 1.000 | all | signoff run, interrupt bench (either output 1 ms after the supply returns, over its value before; 0 V for 0.5 to 200 us, dips to 0.3 to 1.3 V for 100 us) |
 | interrupt_recovery | at most 200 us | 76.7 us | ss | signoff run, interrupt bench (from the supply passing 1.62 V on its way back until both outputs stay within 5 %) |
 | interrupt_recovery_aim (stretch) | at most 100 us | 76.7 us | ss | the same |
-| interrupt_peak | at most 200 nA | 174.7 nA | ff, dip to 1.0 V | signoff run, interrupt bench (pin peak after the supply passes 1.62 V, with the supply back at VDD 10 us after it starts to return, from any level; a return at the slope of the 10 us supply ramp raises the peak above 200 nA while the edge lasts) |
+| interrupt_peak | at most 200 nA | 174.7 nA | ff, dip to 1.0 V | signoff run, interrupt bench (pin peak after the supply passes 1.62 V, with the supply back at VDD 10 us after it starts to return, from any level; a return at the supply ramp's slope peaks above 200 nA (doc/datasheet.rst)) |
 | enable_supply | at most 2 nA at tt | 0.105 nA | tt | signoff run, enable bench (VDD pin 1 ms after EN falls; 0.093 and 0.133 nA at ss and ff) |
 | enable_leak_typical, enable_leak_fast | 0.1 nA at tt, 1 nA at ff | 0.091, 0.189 nA | tt, ff | signoff run, enable bench (the larger pin current with EN low) |
 | enable_time | at most 100 us | 80.1 us | ss, EN low through the supply ramp | signoff run, enable bench (EN low for 2 us, 1 ms and through the supply ramp) |
@@ -210,8 +210,9 @@ it. The LEF (class BLOCK) covers every other metal with obstructions.
   174.7 nA (ff, a dip to 1.0 V that the core rides through), interrupt bench
   in signoff run. That peak holds with the supply back at VDD 10 us after it
   starts to return, from any level. A return at the slope of the 10 us supply
-  ramp raises the peak above 200 nA while the edge lasts. The detector draws
-  12.9 nA at tt (vb_enable alone).
+  ramp raises the peak above 200 nA while the edge lasts (extracted top at tt,
+  ss and ff after a dip to 1.3 V, a run outside the repository). The detector
+  draws 12.9 nA at tt (vb_enable alone).
 - EN low holds PG and PC at VDD and the core nets, IIN and NC at VSS, and
   opens the start-up pull-up's supply. The macro then draws 0.105 nA at tt
   (0.093 and 0.133 nA at ss and ff) and each pin leaks at most 0.091 nA at tt
